@@ -7,19 +7,38 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 BUILD := build
+LAYOUT := $(BUILD)/layout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CIRCUITS := $(wildcard circuits/*.spice)
 
-.PHONY: all setup build loop demo test pytest signoff pending results clean
+.PHONY: all setup build loop layout demo test pytest signoff pending results clean
 
 all: build
 
 # build what the sign-off reads
-build: loop
+build: loop layout
 
 loop: $(BUILD)/loop/report.txt
 
 $(BUILD)/loop/report.txt: scripts/loop_coefficients.py
 	mkdir -p $(BUILD)/loop
 	$(PYTHON) scripts/loop_coefficients.py --plot $(BUILD)/loop/states.png | tee $@
+
+# first integrator: devices from the kit's Magic procedures, placed and wired by klayout.db
+layout: $(LAYOUT)/integrator1.gds
+
+$(LAYOUT)/devices/devices.tcl: layout/integrator1.py $(CIRCUITS)
+	mkdir -p $(LAYOUT)/devices
+	$(KLAYOUT_PYTHON) layout/integrator1.py --devices $(LAYOUT)/devices --device-script $@
+
+$(LAYOUT)/devices/done: $(LAYOUT)/devices/devices.tcl
+	cd $(LAYOUT)/devices && magic -dnull -noconsole -rcfile $(MAGIC_RC) devices.tcl > devices.log 2>&1
+	touch $@
+
+$(LAYOUT)/integrator1.gds: $(LAYOUT)/devices/done layout/integrator1.py $(CIRCUITS)
+	$(KLAYOUT_PYTHON) layout/integrator1.py --devices $(LAYOUT)/devices --output $@
 
 # install the Python packages the scripts import
 setup:

@@ -26,7 +26,7 @@ xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 * took about 6.7 min with eight in parallel, against 13.5 min at gear with the
 * default solver, which keeps the whole sign-off within its time
 .options method=trap klu
-.save v(vdd) v(clk) v(bit_out) i(vdd) v(xmod.xint1.xdac.selp) v(xmod.xint1.xdac.seln) v(xmod.xint2.g_p) v(xmod.xint2.g_n)
+.save v(vdd) v(clk) v(bit_out) i(vdd) v(xmod.xint1.selp) v(xmod.xint1.seln) v(xmod.xint2.g_p) v(xmod.xint2.g_n)
 * let the step grow to 2 ns between edges
 .tran 1n 110u 0 2n
 
@@ -45,7 +45,7 @@ echo "idd_ua = $&idd_ua"
 
 * time both reference selects of the first integrator are on
 let half = v(vdd)[0]/2
-let both = (v(xmod.xint1.xdac.selp) gt half) * (v(xmod.xint1.xdac.seln) gt half)
+let both = (v(xmod.xint1.selp) gt half) * (v(xmod.xint1.seln) gt half)
 meas tran overlap integ both from=15.92u to=109.67u
 let ref_overlap_ns = overlap*1e9
 echo "ref_overlap_ns = $&ref_overlap_ns"

@@ -310,23 +310,23 @@ let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.gate) - v(a_sample
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.gate) - v(b_sample))))
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.bottom) - v(a_boot))))
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.bottom) - v(a_sample))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.top) - v(xramp.bottom))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.top) - v(vdd))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.gate) - v(xramp.top))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.gate) - v(xramp.mid))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.control) - v(xramp.top))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.xdriver.top) - v(xramp.bottom))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.xdriver.top) - v(vdd))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.gate) - v(xramp.xdriver.top))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.gate) - v(xramp.xdriver.mid))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.xdriver.control) - v(xramp.xdriver.top))))
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xramp.gate) - v(xramp.bottom))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.top) - v(xsample.bottom))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.top) - v(vdd))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.gate) - v(xsample.top))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.gate) - v(xsample.mid))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.control) - v(xsample.top))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.xdriver.top) - v(xsample.bottom))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.xdriver.top) - v(vdd))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.gate) - v(xsample.xdriver.top))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.gate) - v(xsample.xdriver.mid))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.xdriver.control) - v(xsample.xdriver.top))))
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xsample.gate) - v(xsample.bottom))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.top) - v(xboosted.bottom))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.top) - v(vdd))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(xboosted.top))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(xboosted.mid))))
-let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.control) - v(xboosted.top))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.xdriver.top) - v(xboosted.bottom))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.xdriver.top) - v(vdd))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(xboosted.xdriver.top))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(xboosted.xdriver.mid))))
+let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.xdriver.control) - v(xboosted.xdriver.top))))
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(xboosted.bottom))))
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(a_boosted))))
 let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(b_boosted))))

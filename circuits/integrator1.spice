@@ -6,7 +6,7 @@ xin_p vdd vss inp cs_p ph1 bootstrap_switch
 xin_n vdd vss inn cs_n ph1 bootstrap_switch
 
 * connect the references once the decision is ready
-xdac vdd vss vrefp vrefn y yb ph2 ready cs_p cs_n reference_dac
+xdac vdd vss vrefp vrefn y yb ph2 ready cs_p cs_n selp seln reference_dac
 
 * sampling capacitors, 4 units of 0.5 pF each side
 XCs1p_1 s_p cs_p sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 2 pF sets kT/C at 12 bits with margin
@@ -77,15 +77,4 @@ XMN_rb ph2b_ref ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMP_rb ph2b_ref ph2 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on vrefp, its well on vrefp
 xcmfb vdd vss outp outn cmfb vbn vrefp vrefn ph2 ph2b_ref ph1 ph1b sc_cmfb
 
-* estimated wire and bottom-plate loads
-cw_sp s_p vss 40f
-cw_sn s_n vss 40f
-cw_csp cs_p vss 60f
-cw_csn cs_n vss 60f
-cw_cip ci_p vss 20f
-cw_cin ci_n vss 20f
-cw_gp g_p vss 20f
-cw_gn g_n vss 20f
-cw_op outp vss 150f
-cw_on outn vss 150f
 .ends integrator1

@@ -15,7 +15,7 @@ XCs2n_2 s_n inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCs2n_3 s_n inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * feedback capacitors driven by the held decision in ph1
-xdac vdd vss vrefp vrefn y yb ph1e vdd cd_p cd_n reference_dac
+xdac vdd vss vrefp vrefn y yb ph1e vdd cd_p cd_n selp seln reference_dac
 XCd2p_1 s_p cd_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cs2/3 for b2 = a2/3
 XCd2n_1 s_n cd_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to Cd2p
 XMN_sh_d cd_p ph2 cd_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 V swing at the plates, small device enough for 0.2 pF

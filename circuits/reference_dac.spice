@@ -1,5 +1,5 @@
 * One-bit reference DAC
-.subckt reference_dac vdd vss vrefp vrefn y yb en1 en2 platep platen
+.subckt reference_dac vdd vss vrefp vrefn y yb en1 en2 platep platen selp seln
 
 * delay the enable past the latch outputs
 XMN_r1 enb1 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
