@@ -31,7 +31,7 @@ TRUNK = 0.4
 TRUNK_PITCH = 1.0
 
 # nets that float while the offset is stored: matched tracks between shields
-SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n")]
+SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n")]
 SHIELD = "vss"
 
 Device = collections.namedtuple("Device", "name kind nets w l nf")
@@ -467,10 +467,10 @@ class Slice:
     def place_x(self, left):
         """Place every macro along x; the rows keep y = 0 at their channel edge."""
         self.items = []
-        lower_end = upper_end = left
+        right = left
         for half in self.halves:
             items = []
-            cursor = lower_end
+            cursor = left
             for macro in half["lower"]:
                 x = (int((cursor - macro.box.left) / (2 * PITCH)) + 1) * 2 * PITCH
                 items.append(("lower", macro, x, ("lower",)))
@@ -481,16 +481,15 @@ class Slice:
                 items.append(("cap", macro, x, None))
                 cursor = x + macro.box.right + 1.5
             lower_end = cursor
-            cursor = upper_end + 2.0
+            cursor = left + 2.0
             for segment, (body, group) in enumerate(half["upper"]):
                 for macro in group:
                     x = (int((cursor - macro.box.left - PITCH) / (2 * PITCH)) + 1) * 2 * PITCH + PITCH
                     items.append(("upper", macro, x, ("upper", segment, body)))
                     cursor = x + macro.box.right + 1.0
                 cursor += 5.0
-            upper_end = cursor
+            right = max(right, lower_end, cursor)
             self.items.append(items)
-        right = max(lower_end, upper_end)
         self.axis = (int(right / (2 * PITCH)) + 1) * 2 * PITCH if len(self.items) == 2 else None
         self.left = left
         self.right = 2 * self.axis - left if self.axis else right
@@ -614,7 +613,12 @@ class Parts:
 
     def bodies(self, prefix):
         return list(dict.fromkeys(d.nets[3] for n, d in self.devices.items()
-                                  if n.startswith(prefix) and d.kind == "pfet"))
+                                  if n.startswith(prefix) and d.kind == "pfet" and self.used[n] == 0))
+
+    def capacitor(self, name):
+        device = self.devices[name]
+        self.used[name] += 1
+        return build_capacitor(self.drawing, unit_of(device), device.nets[0], device.nets[1])
 
     def capacitors(self, prefix):
         result = []
@@ -629,6 +633,16 @@ class Parts:
             expected = device.nf if device.kind != "cap" else 1
             if self.used[name] != expected:
                 raise SystemExit(f"{name}: {self.used[name]} of {expected} units drawn")
+
+
+def named_half(parts, names):
+    """A half built from the devices named, in order."""
+    devices = [parts.devices[name] for name in names]
+    bodies = list(dict.fromkeys(d.nets[3] for d in devices if d.kind == "pfet"))
+    return {"lower": [parts.stack(parts.units(d.name)) for d in devices if d.kind == "nfet"],
+            "upper": [(body, [parts.stack(parts.units(d.name)) for d in devices
+                              if d.kind == "pfet" and d.nets[3] == body]) for body in bodies],
+            "caps": [parts.capacitor(d.name) for d in devices if d.kind == "cap"]}
 
 
 def block_half(parts, prefix):
@@ -649,7 +663,8 @@ def slices(parts):
                            *parts.common_centroid(ota + "XMPCp", ota + "XMPCn")])],
     }
     return [
-        Slice(parts.drawing, "dac", [block_half(parts, "xdac/")]),
+        Slice(parts.drawing, "dac", [named_half(parts, [n for n in parts.devices if n.startswith("xdac/")]
+                                                + ["XMN_rb", "XMP_rb"])]),
         Slice(parts.drawing, "input", [block_half(parts, "xin_p/"), block_half(parts, "xin_n/")]),
         Slice(parts.drawing, "ota", [ota_half]),
         Slice(parts.drawing, "unity", [block_half(parts, "xug_p/"), block_half(parts, "xug_n/")]),
@@ -786,7 +801,16 @@ def main(argv=None):
     # build the blocks, the shared rest last
     built = {slice_.name: slice_ for slice_ in slices(parts)}
     array = Array(parts)
-    built["cmfb"] = Slice(drawing, "cmfb", [block_half(parts, "")])
+    sides = []
+    for side, refresh in (("p", ("pp", "pn", "ap", "an")), ("n", ("np", "nn", "bp", "bn"))):
+        names = [f"XMN_rst_{side}", f"XMN_ci_{side}"]
+        names += [f"xcmfb/XMS{refresh[2]}", f"xcmfb/XMS{refresh[3]}", f"xcmfb/XMB{refresh[2]}",
+                  f"xcmfb/XMB{refresh[3]}"]
+        names += [f"xcmfb/XMT{side}{kind}{index}" for index in (1, 2) for kind in ("n", "p")]
+        names += [f"xcmfb/XMC{refresh[2]}", f"xcmfb/XMC{refresh[3]}"]
+        names += [f"xcmfb/XCc{side}", f"xcmfb/XCr{refresh[0]}", f"xcmfb/XCr{refresh[1]}"]
+        sides.append(named_half(parts, names))
+    built["cmfb"] = Slice(drawing, "cmfb", sides)
     parts.check()
     stack = [built[name] for name in ("dac", "input", "cmfb", "ota", "unity")] + [array]
 
