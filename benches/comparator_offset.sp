@@ -1,0 +1,148 @@
+Comparator trip point
+* supply and clock through the bench's 1 kohm
+vdd vdd 0 {vdd}
+vddcomp vddcomp 0 {vdd}
+vclk clk_src 0 pulse({vdd} 0 244.14n 1n 1n 243.14n 488.28125n)
+rclk clk_src clk 1k
+
+* strobe from the clock generator, as in the modulator
+xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
+
+* estimated switch-gate loads of the other blocks
+cl1 ph1 0 150f
+cl1b ph1b 0 100f
+cl1e ph1e 0 150f
+cl1eb ph1eb 0 50f
+cl2 ph2 0 150f
+cl2b ph2b 0 100f
+cl2e ph2e 0 150f
+cl2eb ph2eb 0 50f
+
+* differential input, a preset level for the first strobe and the trial level for the second
+* The step to the trial level falls in the middle of the precharge, clear of both clock edges.
+vpreset preset 0 dc -0.3
+vtrial trial 0 dc 0
+vstep step 0 pwl(0 0 610n 0 610.5n 1)
+bsourcep sourcep 0 v=0.9+0.5*(v(preset)*(1-v(step))+v(trial)*v(step))
+bsourcen sourcen 0 v=0.9-0.5*(v(preset)*(1-v(step))+v(trial)*v(step))
+
+* second OTA output as source
+rsourcep sourcep inp 2k
+rsourcen sourcen inn 2k
+cloadp inp 0 300f
+cloadn inn 0 300f
+
+xcomp vddcomp 0 inp inn ph1b y yb ready comparator
+
+* reference-switch gates as load
+cy y 0 20f
+cyb yb 0 20f
+cready ready 0 20f
+
+.param tmax=0.5n
+.save v(vddcomp) v(ph1b) v(y) v(yb) v(ready)
+.tran 0.1n 800n 0 {tmax}
+
+.control
+set failed = 0
+
+* search the trip point after each preset decision
+foreach preset_v -0.3 0.3
+  alter vpreset dc = $preset_v
+  set low = -0.3
+  set high = 0.3
+  set step_index = 0
+  set found_low = 0
+  set found_high = 0
+
+  * check the bracket, then halve it 14 times to 37 uV
+  repeat 16
+    if $step_index = 0
+      set trial_v = $low
+    else
+      if $step_index = 1
+        set trial_v = $high
+      else
+        let mid = ($low + $high)/2
+        set trial_v = "$&mid"
+      end
+    end
+    alter vtrial dc = $trial_v
+    run
+    let half = v(vddcomp)[0]/2
+
+    * find the second strobe and read its decision
+    let t_strobe = -1
+    let t_ready = -1
+    let y_end = -1
+    let yb_end = -1
+    meas tran t_strobe when v(ph1b)=half rise=1 from=720n to=750n
+    meas tran t_ready when v(ready)=half rise=1 from=725n to=800n
+    meas tran y_end find v(y) at=800n
+    meas tran yb_end find v(yb) at=800n
+    if t_strobe lt 0 or t_ready lt 0 or y_end lt -0.5 or yb_end lt -0.5
+      echo "ERROR: strobe or decision not found at preset $preset_v trial $trial_v"
+      set failed = 1
+      break
+    end
+    if (y_end gt half) eq (yb_end gt half)
+      echo "ERROR: y and yb agree at preset $preset_v trial $trial_v"
+      set failed = 1
+      break
+    end
+    let decision = y_end gt half
+    set decision = "$&decision"
+    destroy $curplot
+
+    * keep the half that holds the trip point
+    if $step_index = 0
+      if $decision = 1
+        echo "ERROR: decision high at the lowest input $low"
+        set failed = 1
+        break
+      end
+    else
+      if $step_index = 1
+        if $decision = 0
+          echo "ERROR: decision low at the highest input $high"
+          set failed = 1
+          break
+        end
+      else
+        if $decision = 1
+          set high = $trial_v
+        else
+          set low = $trial_v
+        end
+      end
+    end
+    let next_index = $step_index + 1
+    set step_index = "$&next_index"
+  end
+  if $failed = 1
+    break
+  end
+
+  * report the trip point after this preset
+  let trip = ($low + $high)/2
+  let width_uv = ($high - $low)*1e6
+  echo "preset $preset_v: trip point $&trip V, bracket $&width_uv uV"
+  if $preset_v lt 0
+    set trip_after_low = "$&trip"
+  else
+    set trip_after_high = "$&trip"
+  end
+end
+
+* print figures
+if $failed = 0
+  let offset_mv = ($trip_after_low + $trip_after_high)/2*1e3
+  let hysteresis_mv = ($trip_after_low - $trip_after_high)*1e3
+  echo "offset_mv = $&offset_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+else
+  echo "ERROR: figures withheld because a measure failed"
+  quit 1
+end
+.endc
+.end
