@@ -144,3 +144,42 @@ gear, and the offset bench adds KLU. In the whole ``signoff run`` of
 took 397 to 424 s with eight runs in parallel, the ones-density errors of
 the twelve runs lay within +-0.0031, and the whole run took 24 minutes on 8
 cores.
+
+Comparator offset
+-----------------
+
+``comparator_offset`` finds the comparator's trip point with the drive and
+loads of ``comparator_resolve`` (2 kohm and 300 fF on each input, 20 fF on y,
+yb and ready), strobed by ph1b from the clock generator as in the modulator.
+Each trial is a transient with two strobes. The first decides a preset input
+of -0.3 or +0.3 V, so that the latch holds a known last decision, and the
+second decides the trial input. After the low preset, 14 halvings of +-0.3 V
+bracket the trip point to 37 uV. After the high preset, 8 halvings of +-5 mV
+around that point do the same. Both brackets are checked at their ends, and
+each trip point is checked 1 mV either side. The figure (offset_mv) is the
+mean of the two trip points, signed as the differential input at which y
+turns high, and hysteresis_mv is their difference. The model's voc is minus
+offset_mv.
+
+At ngspice's default tolerances the bench read 25.25 mV at slow_cold with no
+mismatch. A sweep of the same deck at fixed inputs gave y high at -20 mV and
+y low at +25 mV, because the solver's error during regeneration outweighed
+the input. The 20 mismatch samples of that
+version read -33.1 to +35.7 mV and are not used. With reltol=1e-4 and
+vntol=1e-7 the decisions are monotonic over +-25 mV, and reltol=1e-5 gave the
+same figures for the first three samples.
+
+The figures below are from ``signoff sim signoff/adc.toml comparator_offset``
+on 2026-12-26, on the schematic.
+
+============================  ==================  ==================
+Run                           offset_mv           hysteresis_mv
+============================  ==================  ==================
+slow_cold, ``--samples 20``   -20.63 to +15.26    -0.098 to +0.020
+typical, ``--samples 0``      +0.009              +0.020
+slow_cold, ``--samples 0``    -0.009              -0.020
+============================  ==================  ==================
+
+The worst sample is sample 16 at -20.63 mV, against the row's +-50 mV. The 20
+samples have a mean of +1.6 mV and a standard deviation of 9.5 mV. The whole
+slow_cold run took 9.2 CPU-minutes (``-j 3``).

@@ -53,7 +53,7 @@ All figures below come from the whole `signoff run signoff/adc.toml` of 2026-12-
 
 <!-- end of results -->
 
-The table is written by `make results` (`scripts/results_table.py`) from the report of a whole `signoff run`. Rows marked not measured belong to parts not built yet: the real-number model, the decimator and its flow. These, the drawn and extracted first integrator and the four planted faults stand in `signoff/pending` with their reasons.
+The table is written by `make results` (`scripts/results_table.py`) from the report of a whole `signoff run`. Rows marked not measured belong to parts not built yet: the real-number model, the decimator and its flow. These, the drawn and extracted first integrator and three of the four planted faults stand in `signoff/pending` with their reasons.
 
 ## Use
 
