@@ -95,17 +95,24 @@ foreach preset_v -0.3 0.3
     run
     let half = v(vddcomp)[0]/2
 
-    * find the second strobe and read its decision
+    * find the second strobe and read both decisions
+    let y_preset = -1
     let t_strobe = -1
     let t_ready = -1
     let y_end = -1
     let yb_end = -1
+    meas tran y_preset find v(y) at=250n
     meas tran t_strobe when v(ph1b)=half rise=1 from=500n to=520n
     meas tran t_ready when v(ready)=half rise=1 from=505n to=540n
     meas tran y_end find v(y) at=540n
     meas tran yb_end find v(yb) at=540n
-    if t_strobe lt 0 or t_ready lt 0 or y_end lt -0.5 or yb_end lt -0.5
+    if y_preset lt -0.5 or t_strobe lt 0 or t_ready lt 0 or y_end lt -0.5 or yb_end lt -0.5
       echo "ERROR: strobe or decision not found at preset $preset_v trial $trial_v"
+      set failed = 1
+      break
+    end
+    if (y_preset gt half) ne ($preset_v gt 0)
+      echo "ERROR: the first strobe missed the preset $preset_v"
       set failed = 1
       break
     end
