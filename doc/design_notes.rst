@@ -182,4 +182,4 @@ slow_cold, ``--samples 0``    -0.009              -0.020
 
 The worst sample is sample 16 at -20.63 mV, against the row's +-50 mV. The 20
 samples have a mean of +1.6 mV and a standard deviation of 9.5 mV. The whole
-slow_cold run took 9.2 CPU-minutes (``-j 3``).
+slow_cold run took 9 CPU-minutes (``-j 3``).
