@@ -27,8 +27,8 @@ xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 * default solver, which keeps the whole sign-off within its time
 .options method=trap klu
 .save v(vdd) v(clk) v(bit_out) i(vdd) v(xmod.xint1.xdac.selp) v(xmod.xint1.xdac.seln) v(xmod.xint2.g_p) v(xmod.xint2.g_n)
-* let the step grow to 2 ns between edges
-.tran 1n 110u 0 2n
+* hold the step to 1 ns between edges, since 2 ns moved the bit pattern
+.tran 1n 110u 0 1n
 
 .control
 run

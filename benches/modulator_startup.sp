@@ -25,8 +25,8 @@ xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 * default solver, which keeps the whole sign-off within its time
 .options method=trap klu
 .save v(vdd) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vrefp) i(vrefn)
-* let the step grow to 2 ns between edges
-.tran 1n 26u 0 2n
+* hold the step to 1 ns between edges, since 2 ns moved the bit pattern
+.tran 1n 26u 0 1n
 
 .control
 run

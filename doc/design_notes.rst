@@ -144,3 +144,28 @@ gear, and the offset bench adds KLU. In the whole ``signoff run`` of
 took 397 to 424 s with eight runs in parallel, the ones-density errors of
 the twelve runs lay within +-0.0031, and the whole run took 24 minutes on 8
 cores.
+
+Solver step of the modulator benches
+------------------------------------
+
+The modulator benches first let the step grow to 2 ns between clock edges.
+To check that, ``signoff sim signoff/adc.toml modulator_dc --corner slow_cold
+--at x=0.6`` was run on 2026-12-26 as committed and once from a scratch copy
+whose ``.tran`` allowed at most 1 ns, both at once, and the 192 counted
+decisions of the two ``bitstream.dat`` files were compared one by one with
+the reader of ``scripts/ones_density.py``.
+
++-----------------+-------------+-------------------+----------------+
+| Largest step    | Ones of 192 | Ones-density error| Run time       |
++=================+=============+===================+================+
+| 2 ns            | 154         | +0.002083         | 387 s          |
++-----------------+-------------+-------------------+----------------+
+| 1 ns            | 154         | +0.002083         | 564 s          |
++-----------------+-------------+-------------------+----------------+
+
+The ones count is the same, but the decisions are not. The first one that
+differs is decision 40 (the ninth counted), and 50 of the 192 differ. The
+supply current (286.46 uA), the reference overlap (0 ns) and the lowest input
+common mode of ota2 (0.8896 V against 0.8895 V) agree. Both modulator benches
+now hold the step to 1 ns, which the design plan allows, and each
+``modulator_dc`` run takes about 1.5 times as long as before.
