@@ -6,9 +6,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
+CROSSINGS := crossings/crossings.toml
+JOBS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all setup build loop demo test pytest signoff pending results clean
+.PHONY: all setup build loop demo test pytest signoff pending results crossings clean
 
 all: build
 
@@ -49,6 +51,14 @@ pending:
 # README's table of results, from the report of the last whole sign-off run
 results:
 	$(PYTHON) scripts/results_table.py --table $(BUILD)/signoff/adc/spec/table.md --readme README.md
+
+# shortest bench of each block at the crossings of the ranges, outside make test
+# The report is written even when a row fails, and the run's exit status is kept.
+crossings:
+	status=0; \
+	$(SIGNOFF) run -j $(JOBS) $(CROSSINGS) --only spec || status=$$?; \
+	$(PYTHON) scripts/crossings_report.py --config $(CROSSINGS) --run $(BUILD)/signoff/crossings --output doc/crossings.rst; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
