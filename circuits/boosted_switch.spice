@@ -30,7 +30,7 @@ XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 72 fF, overdrive ne
 
 * charge the capacitor to vdd while off
 * The n-well follows the top plate because it rises above vdd while on.
-XMcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges the capacitor well inside one off phase
+XMcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges the capacitor within one off phase, and its 0.3 um length keeps leakage from draining the boost at ff, 110 C
 XMbottom bottom release vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; holds the bottom plate near ground while the gate takes its charge
 
 * drive the gate through a cascode

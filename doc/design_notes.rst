@@ -169,3 +169,46 @@ supply current (286.46 uA), the reference overlap (0 ns) and the lowest input
 common mode of ota2 (0.8896 V against 0.8895 V) agree. Both modulator benches
 now hold the step to 1 ns, which the design plan allows, and each
 ``modulator_dc`` run takes about 1.5 times as long as before.
+
+Boost leakage at fast and hot
+-----------------------------
+
+At the crossing of fast transistors with 1.62 V and 110 C, ``switch_resistance``
+read 1777 ohm for the bootstrapped switch against the row's 1000 ohm. That
+bench holds the switch on for 8.5 us while it ramps the input, and the boost
+drained away meanwhile. A scratch bench that held the switch on at 1.25 V read
+an overdrive of 1.34 V after 0.2 us and 0.57 V after 8.5 us. The charging pfet
+(``XMcharge``) leaks from the boosted top plate to vdd with its gate and source
+both at the boost, and at ff, 110 C that subthreshold current is enough to
+discharge the boot capacitor by about 60 mV each microsecond. In operation
+the switch is on for 236 ns, which cost about 50 mV of overdrive at this
+corner.
+
+``XMcharge`` is now 0.3 um long in both ``bootstrap_switch`` and
+``boosted_switch``. The held overdrive then stays at 1.39 V over the whole
+8.5 us, and the row reads 320 ohm at the same crossing. The figures below are
+from ``signoff sim ... switch_resistance`` on 2026-12-26 (``signoff/adc.toml``
+for slow_cold, ``crossings/crossings.toml`` for the crossing), before and
+after the change.
+
++--------------------------------------+----------------+---------------+
+| Figure                               | 0.15 um        | 0.3 um        |
++======================================+================+===============+
+| bootstrap on-resistance, ff 1.62 V   | 1777 ohm       | 320 ohm       |
+| 110 C                                |                |               |
++--------------------------------------+----------------+---------------+
+| sampling linearity, ff 1.62 V 110 C  | 91.8 dB        | 95.0 dB       |
++--------------------------------------+----------------+---------------+
+| bootstrap on-resistance, slow_cold   | 314.3 ohm      | 313.3 ohm     |
++--------------------------------------+----------------+---------------+
+| boosted switch on-resistance,        | 1358 ohm       | 1328 ohm      |
+| slow_cold                            |                |               |
++--------------------------------------+----------------+---------------+
+| sampling linearity, slow_cold        | 96.3 dB        | 95.3 dB       |
++--------------------------------------+----------------+---------------+
+| largest terminal voltage, slow_cold  | 1.685 V        | 1.689 V       |
++--------------------------------------+----------------+---------------+
+
+The first integrator's offset at slow_cold without mismatch read -0.00416 mV
+before and -0.00423 mV after (``signoff sim signoff/adc.toml
+integrator1_offset --corner slow_cold --samples 0``).

@@ -85,3 +85,4 @@ The project needs the `signoff` command, with ngspice 45 and SKY130 under `$PDK_
 
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: the shortest bench of each block at the crossings of the supply, temperature and passive ranges, written by `make crossings` (`crossings/crossings.toml`, run outside CI).
