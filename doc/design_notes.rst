@@ -150,25 +150,32 @@ Solver step of the modulator benches
 
 The modulator benches first let the step grow to 2 ns between clock edges.
 To check that, ``signoff sim signoff/adc.toml modulator_dc --corner slow_cold
---at x=0.6`` was run on 2026-12-26 as committed and once from a scratch copy
-whose ``.tran`` allowed at most 1 ns, both at once, and the 192 counted
-decisions of the two ``bitstream.dat`` files were compared one by one with
-the reader of ``scripts/ones_density.py``.
+--at x=0.6`` was run on 2026-12-26 as committed and from scratch copies whose
+``.tran`` allowed at most 1 ns and 0.5 ns, and the 192 counted decisions of
+the ``bitstream.dat`` files were compared one by one with the reader of
+``scripts/ones_density.py``. The 2 ns and 1 ns runs ran at the same time, the
+0.5 ns run partly beside them, on a machine shared with other simulations.
 
-+-----------------+-------------+-------------------+----------------+
-| Largest step    | Ones of 192 | Ones-density error| Run time       |
-+=================+=============+===================+================+
-| 2 ns            | 154         | +0.002083         | 387 s          |
-+-----------------+-------------+-------------------+----------------+
-| 1 ns            | 154         | +0.002083         | 564 s          |
-+-----------------+-------------+-------------------+----------------+
++--------------+-------------+--------------------+-----------+
+| Largest step | Ones of 192 | Ones-density error | Run time  |
++==============+=============+====================+===========+
+| 2 ns         | 154         | +0.0021            | 387 s     |
++--------------+-------------+--------------------+-----------+
+| 1 ns         | 154         | +0.0021            | 564 s     |
++--------------+-------------+--------------------+-----------+
+| 0.5 ns       | 153         | -0.0031            | 1027 s    |
++--------------+-------------+--------------------+-----------+
 
-The ones count is the same, but the decisions are not. The first one that
-differs is decision 40 (the ninth counted), and 50 of the 192 differ. The
-supply current (286.46 uA), the reference overlap (0 ns) and the lowest input
-common mode of ota2 (0.8896 V against 0.8895 V) agree. Both modulator benches
-now hold the step to 1 ns, which the design plan allows, and each
-``modulator_dc`` run takes about 1.5 times as long as before.
+The decisions are not identical. Between 2 ns and 1 ns, 50 of the 192 differ
+and the first is decision 40 (the ninth counted). Between 1 ns and 0.5 ns, 71
+differ from decision 33 on. The supply current (286.46 uA) and the reference
+overlap (0 ns) agree in all three runs, and the lowest input common mode of
+ota2 reads 0.8896, 0.8895 and 0.8891 V. The bit pattern of a DC input follows
+differences in the states far below the row's resolution, so it does not
+settle with the step, while the ones count moves by one at most.
+
+Both modulator benches now hold the step to 1 ns, as the design plan allows,
+and each ``modulator_dc`` run takes about 1.5 times as long as before.
 
 Boost leakage at fast and hot
 -----------------------------
