@@ -32,6 +32,7 @@ def parse_arguments(argv):
     parser.add_argument("--config", default="crossings/crossings.toml")
     parser.add_argument("--run", default="build/signoff/crossings", help="output folder of the run")
     parser.add_argument("--output", default="doc/crossings.rst")
+    parser.add_argument("--signoff", default="signoff/adc.toml", help="the sign-off configuration, for the benches left out")
     return parser.parse_args(argv)
 
 
@@ -50,6 +51,15 @@ def read_config(path):
     if unmapped:
         raise ReportError(f"{path}: no block is named for the benches {', '.join(unmapped)}")
     return corners, rows, benches
+
+
+def read_benches(path):
+    """Bench names of another configuration."""
+    try:
+        with open(path, "rb") as stream:
+            return [bench["name"] for bench in tomllib.load(stream).get("bench", [])]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise ReportError(f"{path}: {error}") from None
 
 
 def read_report(folder):
@@ -114,8 +124,9 @@ def table(header, lines):
     return out
 
 
-def render(corners, rows, benches, report, values, netlists, report_path, run_date):
+def render(corners, rows, benches, left_out, report, values, netlists, report_path, run_date):
     spec = report["checks"]["spec"]
+    passed = sum(item["status"] == "pass" for item in spec["items"])
     items = {item["name"]: item for item in spec["items"]}
     corner_names = [corner["name"] for corner in corners]
     command = "signoff run crossings/crossings.toml --only spec"
@@ -125,12 +136,16 @@ def render(corners, rows, benches, report, values, netlists, report_path, run_da
         "The corners of the sign-off pair slow transistors with high passives and fast",
         "transistors with low ones, at the matching end of the supply. The crossings",
         "below take each block's shortest bench to the combinations that those corners",
-        "leave out, with the rows and limits that the sign-off holds the same benches to.",
+        "leave out, with the sign-off's rows and limits for those benches. The first OTA's",
+        "open-loop gain, which the sign-off reads from ``integrator1_gain``, is held to the",
+        "same 60 dB on ``ota_open_loop`` here.",
         "You run them outside CI with ``make crossings``, which rewrites this page.",
         "",
         f"This page was written by ``scripts/crossings_report.py`` from ``{report_path}``,",
         f"made by ``{command}`` (signoff {report['version']}) on {run_date}.",
-        f"The run's verdict was {report['verdict']}, and its spec check took {spec.get('seconds', 0):.0f} s.",
+        f"Its spec check reads {spec['status'].upper()}, with {passed} of {len(spec['items'])} items passed"
+        f" in {spec.get('seconds', 0):.0f} s, and the run's verdict was {report['verdict']}"
+        " (a run limited by ``--only`` is never a sign-off).",
         "",
         "Corners",
         "-------",
@@ -143,6 +158,12 @@ def render(corners, rows, benches, report, values, netlists, report_path, run_da
           PASSIVE_WORDS.get(corner.get("cap"), corner.get("cap"))] for corner in corners])
     out += ["", "Benches", "-------", ""]
     out += table(["Bench", "Blocks it stands for"], [[name, BENCH_BLOCKS[name]] for name in benches])
+    out.append("")
+    if left_out:
+        out.append("The sign-off's other benches are not run at the crossings: "
+                   + ", ".join(f"``{name}``" for name in left_out) + ".")
+    if not any(row.get("samples") for row in rows):
+        out.append("No row draws mismatch samples.")
 
     out += ["", "Results", "-------", "",
             "A value marked with an asterisk misses its limit. A dash means the bench gave no value there.", ""]
@@ -189,12 +210,14 @@ def main(argv=None):
         print(f"reading {folder}/report.json and {folder}/spec/values.csv", flush=True)
         report, report_path = read_report(folder)
         values, netlists = read_values(folder)
+        left_out = [name for name in read_benches(arguments.signoff) if name not in benches]
     except ReportError as error:
         print(f"crossings_report: error: {error}", file=sys.stderr)
         return 1
 
     run_date = datetime.date.fromtimestamp(report_path.stat().st_mtime).isoformat()
-    text = render(corners, rows, benches, report, values, netlists, report_path.as_posix(), run_date)
+    text = render(corners, rows, benches, left_out, report, values, netlists, report_path.as_posix(),
+                  run_date)
     pathlib.Path(arguments.output).write_text(text)
     print(f"wrote {arguments.output}: verdict {report['verdict']}")
     return 0

@@ -64,10 +64,12 @@ def write_run(folder, values, gap_status="pass", lead_status="fail"):
 def run_script(tmp_path, config=CONFIG):
     config_path = tmp_path / "crossings.toml"
     config_path.write_text(config)
+    signoff_path = tmp_path / "adc.toml"
+    signoff_path.write_text('[[bench]]\nname = "clock_phases"\n\n[[bench]]\nname = "modulator_dc"\n')
     output = tmp_path / "crossings.rst"
     result = subprocess.run(
         [sys.executable, str(SCRIPT), "--config", str(config_path), "--run", str(tmp_path / "run"),
-         "--output", str(output)],
+         "--signoff", str(signoff_path), "--output", str(output)],
         capture_output=True, text=True)
     return result, output
 
@@ -87,6 +89,8 @@ def test_report_marks_the_miss_and_names_its_run(tmp_path):
     assert "scripts/crossings_report.py" in text
     assert "signoff run crossings/crossings.toml --only spec" in text
     assert "verdict was FAIL" in text
+    assert "reads FAIL, with 1 of 2 items passed" in text
+    assert "not run at the crossings: ``modulator_dc``." in text
     lead = next(line for line in text.splitlines() if line.startswith("| clock_early_lead"))
     assert "0.3 *" in lead and "1.01 " in lead and "| fail" in lead
     gap = next(line for line in text.splitlines() if line.startswith("| clock_gap"))
