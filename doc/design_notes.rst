@@ -219,3 +219,9 @@ after the change.
 The first integrator's offset at slow_cold without mismatch read -0.00416 mV
 before and -0.00423 mV after (``signoff sim signoff/adc.toml
 integrator1_offset --corner slow_cold --samples 0``).
+
+With the longer pfet and the 1 ns step, ``modulator_dc`` at x = 0.6 reads a
+ones-density error of +0.0021 at slow_cold and at typical, with 294.6 uA at
+typical, and ``integrator1_settling`` reads 95.6 ns at slow_hot (``signoff
+sim signoff/adc.toml``, 2026-12-26). The three rows of ``switch_resistance``
+are met at the four sign-off corners in the same runs as the table above.
