@@ -224,4 +224,5 @@ With the longer pfet and the 1 ns step, ``modulator_dc`` at x = 0.6 reads a
 ones-density error of +0.0021 at slow_cold and at typical, with 294.6 uA at
 typical, and ``integrator1_settling`` reads 95.6 ns at slow_hot (``signoff
 sim signoff/adc.toml``, 2026-12-26). The three rows of ``switch_resistance``
-are met at the four sign-off corners in the same runs as the table above.
+are met at all four sign-off corners, with 183.7 to 402.8 ohm for the
+bootstrapped switch and 85.8 to 110.0 dB of sampling linearity.
