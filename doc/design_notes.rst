@@ -1,5 +1,5 @@
 Design notes
-============
+=====
 
 Each entry is a failure met while designing, with its cause and its fix.
 Figures are from the schematic at the corner named, each from the
@@ -172,14 +172,96 @@ same figures for the first three samples.
 The figures below are from ``signoff sim signoff/adc.toml comparator_offset``
 on 2026-12-26, on the schematic.
 
-============================  ==================  ==================
+============================  ==================  ===========
 Run                           offset_mv           hysteresis_mv
-============================  ==================  ==================
+============================  ==================  ===========
 slow_cold, ``--samples 20``   -20.63 to +15.26    -0.098 to +0.020
 typical, ``--samples 0``      +0.009              +0.020
 slow_cold, ``--samples 0``    -0.009              -0.020
-============================  ==================  ==================
+============================  ==================  ===========
 
 The worst sample is sample 16 at -20.63 mV, against the row's +-50 mV. The 20
 samples have a mean of +1.6 mV and a standard deviation of 9.5 mV. The whole
 slow_cold run took 9 CPU-minutes (``-j 3``).
+
+Solver step of the modulator benches
+------------------------------------
+
+The modulator benches first let the step grow to 2 ns between clock edges.
+To check that, ``signoff sim signoff/adc.toml modulator_dc --corner slow_cold
+--at x=0.6`` was run on 2026-12-26 as committed and from scratch copies whose
+``.tran`` allowed at most 1 ns and 0.5 ns, and the 192 counted decisions of
+the ``bitstream.dat`` files were compared one by one with the reader of
+``scripts/ones_density.py``. The 2 ns and 1 ns runs ran at the same time, the
+0.5 ns run partly beside them, on a machine shared with other simulations.
+
++--------------+-------------+--------------------+-----------+
+| Largest step | Ones of 192 | Ones-density error | Run time  |
++==============+=============+====================+===========+
+| 2 ns         | 154         | +0.0021            | 387 s     |
++--------------+-------------+--------------------+-----------+
+| 1 ns         | 154         | +0.0021            | 564 s     |
++--------------+-------------+--------------------+-----------+
+| 0.5 ns       | 153         | -0.0031            | 1027 s    |
++--------------+-------------+--------------------+-----------+
+
+The decisions are not identical. Between 2 ns and 1 ns, 50 of the 192 differ
+and the first is decision 40 (the ninth counted). Between 1 ns and 0.5 ns, 71
+differ from decision 33 on. The supply current (286.46 uA) and the reference
+overlap (0 ns) agree in all three runs, and the lowest input common mode of
+ota2 reads 0.8896, 0.8895 and 0.8891 V. The bit pattern of a DC input follows
+differences in the states far below the row's resolution, so it does not
+settle with the step, while the ones count moves by one at most.
+
+Both modulator benches now hold the step to 1 ns, as the design plan allows,
+and each ``modulator_dc`` run takes about 1.5 times as long as before.
+
+Boost leakage at fast and hot
+-----------------------------
+
+At the crossing of fast transistors with 1.62 V and 110 C, ``switch_resistance``
+read 1777 ohm for the bootstrapped switch against the row's 1000 ohm. That
+bench holds the switch on for 8.5 us while it ramps the input, and the boost
+drained away meanwhile. A scratch bench that held the switch on at 1.25 V read
+an overdrive of 1.34 V after 0.2 us and 0.57 V after 8.5 us. The charging pfet
+(``XMcharge``) leaks from the boosted top plate to vdd with its gate and source
+both at the boost, and at ff, 110 C that subthreshold current is enough to
+discharge the boot capacitor by about 60 mV each microsecond. In operation
+the switch is on for 236 ns, which cost about 50 mV of overdrive at this
+corner.
+
+``XMcharge`` is now 0.3 um long in both ``bootstrap_switch`` and
+``boosted_switch``. The held overdrive then stays at 1.39 V over the whole
+8.5 us, and the row reads 320 ohm at the same crossing. The figures below are
+from ``signoff sim ... switch_resistance`` on 2026-12-26 (``signoff/adc.toml``
+for slow_cold, ``crossings/crossings.toml`` for the crossing), before and
+after the change.
+
++--------------------------------------+----------------+---------------+
+| Figure                               | 0.15 um        | 0.3 um        |
++======================================+================+===============+
+| bootstrap on-resistance, ff 1.62 V   | 1777 ohm       | 320 ohm       |
+| 110 C                                |                |               |
++--------------------------------------+----------------+---------------+
+| sampling linearity, ff 1.62 V 110 C  | 91.8 dB        | 95.0 dB       |
++--------------------------------------+----------------+---------------+
+| bootstrap on-resistance, slow_cold   | 314.3 ohm      | 313.3 ohm     |
++--------------------------------------+----------------+---------------+
+| boosted switch on-resistance,        | 1358 ohm       | 1328 ohm      |
+| slow_cold                            |                |               |
++--------------------------------------+----------------+---------------+
+| sampling linearity, slow_cold        | 96.3 dB        | 95.3 dB       |
++--------------------------------------+----------------+---------------+
+| largest terminal voltage, slow_cold  | 1.685 V        | 1.689 V       |
++--------------------------------------+----------------+---------------+
+
+The first integrator's offset at slow_cold without mismatch read -0.00416 mV
+before and -0.00423 mV after (``signoff sim signoff/adc.toml
+integrator1_offset --corner slow_cold --samples 0``).
+
+With the longer pfet and the 1 ns step, ``modulator_dc`` at x = 0.6 reads a
+ones-density error of +0.0021 at slow_cold and at typical, with 294.6 uA at
+typical, and ``integrator1_settling`` reads 95.6 ns at slow_hot (``signoff
+sim signoff/adc.toml``, 2026-12-26). The three rows of ``switch_resistance``
+are met at all four sign-off corners, with 183.7 to 402.8 ohm for the
+bootstrapped switch and 85.8 to 110.0 dB of sampling linearity.
