@@ -73,7 +73,7 @@ results:
 
 # shortest bench of each block at the crossings of the ranges, outside make test
 # The report is written even when a row fails, and the run's exit status is kept.
-crossings:
+crossings: layout
 	status=0; \
 	$(SIGNOFF) run -j $(JOBS) $(CROSSINGS) --only spec || status=$$?; \
 	$(PYTHON) scripts/crossings_report.py --config $(CROSSINGS) --run $(BUILD)/signoff/crossings --output doc/crossings.rst; \
