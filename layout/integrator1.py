@@ -34,6 +34,9 @@ TRUNK_PITCH = 1.0
 SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n")]
 SHIELD = "vss"
 
+# driven pairs kept on matched full-width tracks
+MATCHED = [("outp", "outn"), ("inp", "inn"), ("cs_p", "cs_n"), ("selp", "seln")]
+
 Device = collections.namedtuple("Device", "name kind nets w l nf")
 
 
@@ -367,7 +370,7 @@ class Channel:
     def add(self, net, x, end, layer):
         self.straps.append((net, round(x, 3), end, layer))
 
-    def assign(self, trunk_nets):
+    def assign(self, trunk_nets, axis=None):
         spans = {}
         for net, x, _, _ in self.straps:
             low, high = spans.get(net, (x, x))
@@ -376,20 +379,50 @@ class Channel:
         self.tracks = []
         self.left = left
 
-        # shielded pairs first, then the rest packed from the left
+        # each floating net between shields, then the matched pairs, full width
         for pair in SENSITIVE:
             if any(net in spans for net in pair):
-                for net in (SHIELD,) + pair:
-                    self.tracks.append([(net, left, None)])
-                self.tracks.append([(SHIELD, left, None)])
+                if not self.tracks:
+                    self.tracks.append([(SHIELD, left, None)])
+                for net in pair:
+                    self.tracks += [[(net, left, None)], [(SHIELD, left, None)]]
+        for pair in MATCHED:
+            if any(net in spans for net in pair):
+                self.tracks += [[(net, left, None)] for net in pair] + [[(SHIELD, left, None)]]
         done = {entry[0] for track in self.tracks for entry in track}
+
+        # nets local to one half of a mirrored slice share a track with their image
+        occupied = [None] * len(self.tracks)
+        if axis is not None:
+            images = {}
+            for net, (low, high) in spans.items():
+                if low > axis and net not in done and net not in trunk_nets:
+                    images[round(2 * axis - high, 2), round(2 * axis - low, 2)] = net
+            local = sorted((net for net, (low, high) in spans.items()
+                            if high < axis and net not in done and net not in trunk_nets
+                            and (round(low, 2), round(high, 2)) in images), key=lambda net: spans[net][0])
+            for net in local:
+                low, high = spans[net]
+                image = images[round(low, 2), round(high, 2)]
+                entries = [(net, low - 0.3, high + 0.3), (image, 2 * axis - high - 0.3, 2 * axis - low + 0.3)]
+                for index, end in enumerate(occupied):
+                    if end is not None and end + 0.5 < low - 0.3:
+                        self.tracks[index] += entries
+                        occupied[index] = high + 0.3
+                        break
+                else:
+                    self.tracks.append(entries)
+                    occupied.append(high + 0.3)
+                done |= {net, image}
+
+        # the rest packed from the left
         order = sorted((net for net in spans if net not in done), key=lambda net: spans[net][0])
         for net in order:
             low, high = spans[net]
             high = None if net in trunk_nets else high + 0.3
             low -= 0.3
             for track in self.tracks:
-                last = track[-1]
+                last = max(track, key=lambda entry: entry[1])
                 if last[2] is not None and last[2] + 0.5 < low:
                     track.append((net, low, high))
                     break
@@ -428,11 +461,13 @@ class Trunks:
     """Vertical met4 trunks right of the rows, one column a net."""
 
     def __init__(self, nets, left):
-        shields = []
+        shields = [SHIELD]
         for pair in SENSITIVE:
-            shields += [SHIELD, *pair]
-        shields.append(SHIELD)
-        self.order = shields + sorted(n for n in nets if n not in shields)
+            for net in pair:
+                shields += [net, SHIELD]
+        for pair in MATCHED:
+            shields += [*pair, SHIELD]
+        self.order = [n for n in shields if n in nets] + sorted(n for n in nets if n not in shields)
         self.left = left
         self.span = {}
 
@@ -514,9 +549,15 @@ class Slice:
                 spans[ring] += macro.box.transformed(move)
         used = [x for _, x, _, _ in self.channel.straps]
         self.rings = []
-        for ring, box in spans.items():
+        ties = {}
+        for ring, box in sorted(spans.items(), key=lambda item: item[0][-1]):
             parity = 0 if ring[0] == "lower" else 1
-            x = free_grid_point(box.left - 1.1 + 0.3, box.right + 1.1 - 0.3, parity, used)
+            image = ties.get(ring[:-1])
+            if image is not None and all(abs(2 * self.axis - image - other) > 0.5 for other in used):
+                x = round(2 * self.axis - image, 3)
+            else:
+                x = free_grid_point(box.left - 1.1 + 0.3, box.right + 1.1 - 0.3, parity, used)
+            ties[ring[:-1]] = x
             used.append(x)
             net = self.lower_tie if ring[0] == "lower" else ring[2]
             self.channel.add(net, x, "tie_" + ring[0], "met2")
@@ -824,7 +865,7 @@ def main(argv=None):
     trunk_nets = {net for net, count in channels.items() if count > 1} | (set(ports + probes) & set(channels))
     trunk_nets.add(SHIELD)
     for item in stack:
-        item.channel.assign(trunk_nets)
+        item.channel.assign(trunk_nets, getattr(item, "axis", None))
     right = max(item.right for item in stack) + 3.0
     trunks = Trunks(trunk_nets, right)
 
