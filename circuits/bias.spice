@@ -11,7 +11,7 @@ XMP_ref pref vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 p
 
 * PMOS cascode gate
 XMN_pc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMN_ref
-XMP_pc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eighth of XMP_ref W/L, sources 0.06 V above Vdsat at ss 0 C
+XMP_pc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so the PMOS sources sit 86 mV above Vdsat at ss 0 C
 
 * NMOS cascode gate
 XMP_nc nnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMP_ref

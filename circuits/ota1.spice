@@ -3,9 +3,9 @@
 .subckt ota1 vdd vss inp inn outp outn cmfb vbn vbp vbnc vbpc
 
 * Input pair and tail
-XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 bias units, VGS + Vdsat 0.86 V at ss 0 C
-XM1 foldn inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ gm/Id 15, 640 uS at ss 110 C
-XM2 foldp inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matched to XM1
+XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 bias units, Vdsat 0.125 V at ss 0 C
+XM1 foldn inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ gm/Id 17, 680 uS at ss 110 C, wide for a low VGS that leaves the tail 75 mV above Vdsat at ss 0 C
+XM2 foldp inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matched to XM1
 
 * Output branch p
 XMPp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=256 nf=8 ad=37.12 as=46.4 pd=258.32 ps=322.9 $ 8 units of XMP_ref, 80 uA at Vdsat 0.10 V

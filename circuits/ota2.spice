@@ -3,9 +3,9 @@
 .subckt ota2 vdd vss inp inn outp outn cmfb vbn vbp vbnc vbpc
 
 * Input pair and tail
-XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 bias units, VGS + Vdsat 0.86 V at ss 0 C
-XM1 foldn inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ gm/Id 15, 320 uS at ss 110 C
-XM2 foldp inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matched to XM1
+XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 bias units, Vdsat 0.125 V at ss 0 C
+XM1 foldn inp tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ gm/Id 17, 340 uS at ss 110 C, wide for a low VGS that leaves the tail 75 mV above Vdsat at ss 0 C
+XM2 foldp inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matched to XM1
 
 * Output branch p
 XMPp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=128 nf=4 ad=18.56 as=27.84 pd=129.16 ps=193.74 $ 4 units of XMP_ref, 40 uA at Vdsat 0.10 V
