@@ -32,8 +32,10 @@ lsrv2 srv2 cmfb2 1e12
 set wr_singlescale
 
 * saturation margin of each device, smallest over both signs of the swing
+* A probe that does not resolve leaves m at missing, which the check below catches.
 let vod = 0.5
 let big = 1e3
+let missing = -1e6
 let ota1_tail = big
 let ota1_input = big
 let ota1_psource = big
@@ -68,54 +70,83 @@ foreach sign 1 -1
     quit 1
   end
 
-
   * first OTA
+  let m = missing
   let m = abs(@m.x1.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmt.msky130_fd_pr__nfet_01v8[vdsat])
   let ota1_tail = min(ota1_tail, m)
+  let m = missing
   let m = abs(@m.x1.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat])
   let ota1_input = min(ota1_input, m)
+  let m = missing
   let m = abs(@m.x1.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xm2.msky130_fd_pr__nfet_01v8[vdsat])
   let ota1_input = min(ota1_input, m)
+  let m = missing
   let m = abs(@m.x1.xmpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpp.msky130_fd_pr__pfet_01v8[vdsat])
   let ota1_psource = min(ota1_psource, m)
+  let m = missing
   let m = abs(@m.x1.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpn.msky130_fd_pr__pfet_01v8[vdsat])
   let ota1_psource = min(ota1_psource, m)
+  let m = missing
   let m = abs(@m.x1.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
   let ota1_pcascode = min(ota1_pcascode, m)
+  let m = missing
   let m = abs(@m.x1.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
   let ota1_pcascode = min(ota1_pcascode, m)
+  let m = missing
   let m = abs(@m.x1.xmncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmncp.msky130_fd_pr__nfet_01v8[vdsat])
   let ota1_ncascode = min(ota1_ncascode, m)
+  let m = missing
   let m = abs(@m.x1.xmncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmncn.msky130_fd_pr__nfet_01v8[vdsat])
   let ota1_ncascode = min(ota1_ncascode, m)
+  let m = missing
   let m = abs(@m.x1.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmnp.msky130_fd_pr__nfet_01v8[vdsat])
   let ota1_sink = min(ota1_sink, m)
+  let m = missing
   let m = abs(@m.x1.xmnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmnn.msky130_fd_pr__nfet_01v8[vdsat])
   let ota1_sink = min(ota1_sink, m)
 
   * second OTA
+  let m = missing
   let m = abs(@m.x2.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmt.msky130_fd_pr__nfet_01v8[vdsat])
   let ota2_tail = min(ota2_tail, m)
+  let m = missing
   let m = abs(@m.x2.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xm1.msky130_fd_pr__nfet_01v8[vdsat])
   let ota2_input = min(ota2_input, m)
+  let m = missing
   let m = abs(@m.x2.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xm2.msky130_fd_pr__nfet_01v8[vdsat])
   let ota2_input = min(ota2_input, m)
+  let m = missing
   let m = abs(@m.x2.xmpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xmpp.msky130_fd_pr__pfet_01v8[vdsat])
   let ota2_psource = min(ota2_psource, m)
+  let m = missing
   let m = abs(@m.x2.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xmpn.msky130_fd_pr__pfet_01v8[vdsat])
   let ota2_psource = min(ota2_psource, m)
+  let m = missing
   let m = abs(@m.x2.xmpcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xmpcp.msky130_fd_pr__pfet_01v8[vdsat])
   let ota2_pcascode = min(ota2_pcascode, m)
+  let m = missing
   let m = abs(@m.x2.xmpcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xmpcn.msky130_fd_pr__pfet_01v8[vdsat])
   let ota2_pcascode = min(ota2_pcascode, m)
+  let m = missing
   let m = abs(@m.x2.xmncp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmncp.msky130_fd_pr__nfet_01v8[vdsat])
   let ota2_ncascode = min(ota2_ncascode, m)
+  let m = missing
   let m = abs(@m.x2.xmncn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmncn.msky130_fd_pr__nfet_01v8[vdsat])
   let ota2_ncascode = min(ota2_ncascode, m)
+  let m = missing
   let m = abs(@m.x2.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmnp.msky130_fd_pr__nfet_01v8[vdsat])
   let ota2_sink = min(ota2_sink, m)
+  let m = missing
   let m = abs(@m.x2.xmnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xmnn.msky130_fd_pr__nfet_01v8[vdsat])
   let ota2_sink = min(ota2_sink, m)
+end
+
+* check that every device probe resolved
+let worst = min(min(min(ota1_tail, ota1_input), min(ota1_psource, ota1_pcascode)), min(ota1_ncascode, ota1_sink))
+let worst = min(worst, min(min(min(ota2_tail, ota2_input), min(ota2_psource, ota2_pcascode)), min(ota2_ncascode, ota2_sink)))
+if worst < missing/2
+  echo "error: a device parameter probe did not resolve"
+  quit 1
 end
 
 * report in mV, each block's worst device last
