@@ -24,7 +24,7 @@ XMN_nc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd
 XMP_n nn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMP_ref
 XMP_n_cas vbn vbpc nn1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMP_ref_cas
 XMN_n_cas vbn vbnc nn2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the ota1 NMOS cascode
-XMN_n nn2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eighth of the ota1 tail, quarter of its sinks
+XMN_n nn2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ eighth of the ota1 tail, quarter of its sinks, wide for Vdsat 0.095 V at ss 0 C
 
 * Decouple the bias lines against switched-capacitor kicks
 XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF, about three times the tail gate load
