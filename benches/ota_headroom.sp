@@ -1,37 +1,33 @@
 OTA saturation margins at the largest state swing
 
-* supply, references and bias current from the bench
+* supply and bias current from the bench
 vsup vdd 0 {vdd}
 iref vdd ibx 10u
 rref ibx ibias 1k
 xbias vdd 0 ibias vbn vbp vbnc vbpc bias
 
-* first OTA, outputs held at 0.9 V +- vod/2 by a DC loop on its inputs
+* hold the first OTA's outputs at 0.9 V +- vod/2 with a DC loop on its inputs
 * The loop puts both inputs at the output common mode, as the unity-gain phase
-* leaves them on Coff for the integrating phase.
+* leaves them on Coff for the integrating phase. A servo on cmfb stands for the
+* settled switched-capacitor CMFB and holds that common mode at 0.9 V.
 x1 vdd 0 inp1 inn1 outp1 outn1 cmfb1 vbn vbp vbnc vbpc ota1
-lfp1 outp1 fp1 1e12
-lfn1 outn1 fn1 1e12
-vop1 inn1 fp1 dc 0
-von1 inp1 fn1 dc 0
-bsrv1 srv1 0 v = v(vbn) + 50*((v(outp1)+v(outn1))/2 - 0.9)
-lsrv1 srv1 cmfb1 1e12
+vop1 inn1 outp1 dc 0
+von1 inp1 outn1 dc 0
+bsrv1 cmfb1 0 v = v(vbn) + 50*((v(outp1)+v(outn1))/2 - 0.9)
 
-* second OTA, same loop
+* hold the second OTA the same way
 x2 vdd 0 inp2 inn2 outp2 outn2 cmfb2 vbn vbp vbnc vbpc ota2
-lfp2 outp2 fp2 1e12
-lfn2 outn2 fn2 1e12
-vop2 inn2 fp2 dc 0
-von2 inp2 fn2 dc 0
-bsrv2 srv2 0 v = v(vbn) + 50*((v(outp2)+v(outn2))/2 - 0.9)
-lsrv2 srv2 cmfb2 1e12
+vop2 inn2 outp2 dc 0
+von2 inp2 outn2 dc 0
+bsrv2 cmfb2 0 v = v(vbn) + 50*((v(outp2)+v(outn2))/2 - 0.9)
 
+* start the operating point at the common mode
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(inp1)=0.9 v(inn1)=0.9 v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.9 v(inn2)=0.9
 
 .control
 set wr_singlescale
 
-* saturation margin of each device, smallest over both signs of the swing
+* take each device's margin, the smallest over both signs of the swing
 * A probe that does not resolve leaves m at missing, which the check below catches.
 let vod = 0.5
 let big = 1e3
@@ -149,7 +145,7 @@ if worst < missing/2
   quit 1
 end
 
-* report in mV, each block's worst device last
+* report in mV, each OTA's worst device last
 let ota1_tail_mv = 1e3*ota1_tail
 let ota1_input_mv = 1e3*ota1_input
 let ota1_psource_mv = 1e3*ota1_psource

@@ -144,3 +144,129 @@ gear, and the offset bench adds KLU. In the whole ``signoff run`` of
 took 397 to 424 s with eight runs in parallel, the ones-density errors of
 the twelve runs lay within +-0.0031, and the whole run took 24 minutes on 8
 cores.
+
+OTA headroom at the largest swing
+---------------------------------
+
+``ota_headroom`` holds both OTAs at the largest state of the loop, with the
+outputs at 0.9 V ± 0.25 V per side in both signs, and reads each device's
+Vds less its Vdsat from the kit's model (magnitudes for the pfets). A DC loop
+on the inputs sets the outputs, which leaves the inputs at the output common
+mode, as the unity-gain phase stores them for the integrating phase. A servo
+on cmfb holds the common mode at 0.9 V, and the real bias block sets the bias
+lines. The rows ``ota1_headroom`` and ``ota2_headroom`` take the smallest
+margin of the tail, the input pair, the PMOS sources and cascodes and the NMOS
+cascodes and sinks, and must read at least 50 mV at every corner.
+
+With the first sizes both tails stood 48 mV above Vdsat at slow_cold, and the
+PMOS sources 55 mV, close enough for a mismatch draw or the extracted wiring
+to push either into triode. The tail node sits one input-pair VGS below the
+0.9 V input common mode. That VGS was 0.73 V at slow_cold, because the pair's
+threshold rises to 0.71 V with its source 0.17 V above the substrate, and the
+tail needed a Vdsat of 0.125 V. The drains of the PMOS sources sit one cascode
+VSG above vbpc, which the diode XMP_pc placed only a little lower than those
+sources need.
+
+Three changes fixed it:
+
+- Both input pairs are twice as wide at the same length (60 um in twelve
+  fingers for ota1, 30 um in six for ota2). They run deeper in weak
+  inversion, and their VGS at slow_cold fell by 27 mV, which raised the tail
+  node by as much.
+- The bias replica XMN_n is twice as wide (8 um in two fingers), and so are
+  the tails and sinks of both OTAs, so every mirror ratio and current stays.
+  The NMOS current density halves, and the Vdsat of the tails and sinks falls
+  from 0.125 V to 0.095 V at slow_cold.
+- XMP_pc is 1.25 um long instead of 1 um. That lowers vbpc by 37 mV at
+  slow_cold and gives the PMOS sources as much more, taken from the PMOS
+  cascodes, which keep at least 110 mV (slow_hot).
+
+The wider pairs and the longer XMP_pc alone gave 75 mV at slow_cold. In
+``modulator_dc`` at typical with x = 0.6, the inputs of the second OTA settle
+14 to 21 mV below 0.9 V at the end of its integrating phase, and a scratch run
+of ``ota_headroom`` with the inputs 21 mV lower left the tail only 58 mV at
+slow_cold. The NMOS density was halved for that reason. With the final sizes
+and the inputs 21 mV lower, the tail keeps 88 mV at slow_cold and both rows
+read 85.7 mV, still set by the PMOS sources (scratch runs at each corner).
+Note that the wider sinks work at a higher gm/Id (16 at slow_cold), which adds
+to the OTA's thermal noise, and the noise estimate has not been rerun.
+
+The table gives ota1's margins in mV, with the first sizes in parentheses,
+from ``signoff sim signoff/adc.toml ota_headroom --corner NAME`` at each
+corner, 2026-12-26. Every figure of ota2 lies within 0.5 mV of ota1's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Tail (XMT)
+     - 127.3 (66.0)
+     - 105.5 (47.8)
+     - 129.3 (54.8)
+     - 136.4 (79.7)
+   * - Input pair (XM1, XM2)
+     - 1300 (1348)
+     - 1174 (1219)
+     - 1040 (1093)
+     - 1496 (1543)
+   * - PMOS sources (XMPp, XMPn)
+     - 98.4 (65.0)
+     - 86.1 (55.1)
+     - 113.3 (77.2)
+     - 95.2 (62.4)
+   * - PMOS cascodes (XMPCp, XMPCn)
+     - 341.5 (374.4)
+     - 185.5 (216.0)
+     - 110.4 (146.2)
+     - 537.2 (569.5)
+   * - NMOS cascodes (XMNCp, XMNCn)
+     - 309.5 (309.8)
+     - 325.4 (325.8)
+     - 227.9 (228.2)
+     - 343.3 (343.6)
+   * - NMOS sinks (XMNp, XMNn)
+     - 135.4 (101.7)
+     - 136.1 (104.9)
+     - 163.5 (122.0)
+     - 119.5 (88.4)
+   * - ``ota1_headroom``
+     - 98.4 (65.0)
+     - 86.1 (47.8)
+     - 110.4 (54.8)
+     - 95.2 (62.4)
+
+Twenty fixed-seed mismatch samples at slow_cold (``signoff sim
+signoff/adc.toml ota_headroom --corner slow_cold --samples 20``, 2026-12-26)
+give the worst margins below, in mV. The smallest is a PMOS source of ota1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ota1
+     - ota2
+   * - Tail
+     - 94.9
+     - 94.8
+   * - Input pair
+     - 1164
+     - 1164
+   * - PMOS sources
+     - 72.4
+     - 74.8
+   * - PMOS cascodes
+     - 176.8
+     - 176.4
+   * - NMOS cascodes
+     - 304.3
+     - 302.7
+   * - NMOS sinks
+     - 124.5
+     - 118.0
+   * - Row
+     - 72.4
+     - 74.8
