@@ -270,3 +270,58 @@ give the worst margins below, in mV. The smallest is a PMOS source of ota1.
    * - Row
      - 72.4
      - 74.8
+
+The other rows that these devices bear on stay met with the final sizes. The
+table gives the worst figure of each bench at each corner, from ``signoff
+sim`` of that bench, 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ``integrator1_gain.gain_db``
+     - 70.97
+     - 69.79
+     - 67.79
+     - 71.35
+   * - ``integrator1_settling.settle_ns``
+     - 80.1
+     - 87.4
+     - 90.8
+     - 71.8
+   * - ``ota_stability.ota1_dm_pm_deg``
+     - 92.3
+     - 105.3
+     - 102.5
+     - 88.1
+   * - ``ota_stability.ota1_cm_pm_deg``
+     - 102.5
+     - 118.6
+     - 105.7
+     - 102.0
+   * - ``ota_stability.ota2_dm_pm_deg``
+     - 84.9
+     - 91.4
+     - 90.5
+     - 80.9
+   * - ``ota_stability.ota2_cm_pm_deg``
+     - 106.4
+     - 112.4
+     - 105.3
+     - 108.5
+   * - ``ota_open_loop.ota1_idd_ua``
+     - 159.9
+     - 155.9
+     - 159.5
+     - 162.0
+
+``modulator_dc`` at typical with x = 0.6 draws 294.6 uA with a ones-density
+error of 0.0021. At slow_cold with x = -0.6 the second OTA's lowest input
+common mode is 0.889 V and the ones-density error 0.0031.
+``modulator_startup`` takes 5 clocks at slow_cold and 6 at fast_cold. Twenty
+mismatch samples of ``integrator1_offset`` at slow_cold read -0.041 to
+0.031 mV.
