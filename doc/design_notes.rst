@@ -177,19 +177,20 @@ Three changes fixed it:
   the tails and sinks of both OTAs, so every mirror ratio and current stays.
   The NMOS current density halves, and the Vdsat of the tails and sinks falls
   from 0.125 V to 0.095 V at slow_cold.
-- XMP_pc is 1.25 um long instead of 1 um. That lowers vbpc by 37 mV at
-  slow_cold and gives the PMOS sources as much more, taken from the PMOS
-  cascodes, which keep at least 110 mV (slow_hot).
+- XMP_pc is 1.25 um long instead of 1 um. That lowers vbpc by 37 mV and
+  the folding nodes by 31 mV at slow_cold, which the PMOS sources gain and
+  the PMOS cascodes lose. The cascodes keep at least 110 mV (slow_hot).
 
-The wider pairs and the longer XMP_pc alone gave 75 mV at slow_cold. In
-``modulator_dc`` at typical with x = 0.6, the inputs of the second OTA settle
-14 to 21 mV below 0.9 V at the end of its integrating phase, and a scratch run
-of ``ota_headroom`` with the inputs 21 mV lower left the tail only 58 mV at
-slow_cold. The NMOS density was halved for that reason. With the final sizes
-and the inputs 21 mV lower, the tail keeps 88 mV at slow_cold and both rows
-read 85.7 mV, still set by the PMOS sources (scratch runs at each corner).
-Note that the wider sinks work at a higher gm/Id (16 at slow_cold), which adds
-to the OTA's thermal noise, and the noise estimate has not been rerun.
+The wider pairs and the longer XMP_pc alone gave 75 mV at slow_cold. With
+those sizes, in ``modulator_dc`` at typical with x = 0.6, the inputs of the
+second OTA settled 14 to 21 mV below 0.9 V at the end of its integrating phase
+(13 to 19 mV with the final sizes), and a scratch run of ``ota_headroom`` with
+the inputs 21 mV lower left the tail only 58 mV at slow_cold. The NMOS density
+was halved for that reason. With the final sizes and the inputs 21 mV lower,
+the tail keeps 88 mV at slow_cold and both rows read 85.7 mV, still set by the
+PMOS sources (scratch runs at each corner). Note that the wider sinks work at
+a higher gm/Id (16 at slow_cold), which adds to the OTA's thermal noise, and
+the noise estimate has not been rerun.
 
 The table gives ota1's margins in mV, with the first sizes in parentheses,
 from ``signoff sim signoff/adc.toml ota_headroom --corner NAME`` at each
@@ -272,8 +273,8 @@ give the worst margins below, in mV. The smallest is a PMOS source of ota1.
      - 74.8
 
 The other rows that these devices bear on stay met with the final sizes. The
-table gives the worst figure of each bench at each corner, from ``signoff
-sim`` of that bench, 2026-12-26.
+table gives each bench's figure at each corner, from ``signoff sim`` of that
+bench, 2026-12-26.
 
 .. list-table::
    :header-rows: 1
