@@ -172,13 +172,13 @@ same figures for the first three samples.
 The figures below are from ``signoff sim signoff/adc.toml comparator_offset``
 on 2026-12-26, on the schematic.
 
-============================  ==================  ===========
+============================  ==================  ====
 Run                           offset_mv           hysteresis_mv
-============================  ==================  ===========
+============================  ==================  ====
 slow_cold, ``--samples 20``   -20.63 to +15.26    -0.098 to +0.020
 typical, ``--samples 0``      +0.009              +0.020
 slow_cold, ``--samples 0``    -0.009              -0.020
-============================  ==================  ===========
+============================  ==================  ====
 
 The worst sample is sample 16 at -20.63 mV, against the row's +-50 mV. The 20
 samples have a mean of +1.6 mV and a standard deviation of 9.5 mV. The whole
@@ -265,3 +265,185 @@ typical, and ``integrator1_settling`` reads 95.6 ns at slow_hot (``signoff
 sim signoff/adc.toml``, 2026-12-26). The three rows of ``switch_resistance``
 are met at all four sign-off corners, with 183.7 to 402.8 ohm for the
 bootstrapped switch and 85.8 to 110.0 dB of sampling linearity.
+
+OTA headroom at the largest swing
+---------------------------------
+
+``ota_headroom`` holds both OTAs at the largest state of the loop, with the
+outputs at 0.9 V ± 0.25 V per side in both signs, and reads each device's
+Vds less its Vdsat from the kit's model (magnitudes for the pfets). A DC loop
+on the inputs sets the outputs, which leaves the inputs at the output common
+mode, as the unity-gain phase stores them for the integrating phase. A servo
+on cmfb holds the common mode at 0.9 V, and the real bias block sets the bias
+lines. The rows ``ota1_headroom`` and ``ota2_headroom`` take the smallest
+margin of the tail, the input pair, the PMOS sources and cascodes and the NMOS
+cascodes and sinks, and must read at least 50 mV at every corner.
+
+With the first sizes both tails stood 48 mV above Vdsat at slow_cold, and the
+PMOS sources 55 mV, close enough for a mismatch draw or the extracted wiring
+to push either into triode. The tail node sits one input-pair VGS below the
+0.9 V input common mode. That VGS was 0.73 V at slow_cold, because the pair's
+threshold rises to 0.71 V with its source 0.17 V above the substrate, and the
+tail needed a Vdsat of 0.125 V. The drains of the PMOS sources sit one cascode
+VSG above vbpc, which the diode XMP_pc placed only a little lower than those
+sources need.
+
+Three changes fixed it:
+
+- Both input pairs are twice as wide at the same length (60 um in twelve
+  fingers for ota1, 30 um in six for ota2). They run deeper in weak
+  inversion, and their VGS at slow_cold fell by 27 mV, which raised the tail
+  node by as much.
+- The bias replica XMN_n is twice as wide (8 um in two fingers), and so are
+  the tails and sinks of both OTAs, so every mirror ratio and current stays.
+  The NMOS current density halves, and the Vdsat of the tails and sinks falls
+  from 0.125 V to 0.095 V at slow_cold.
+- XMP_pc is 1.25 um long instead of 1 um. That lowers vbpc by 37 mV and
+  the folding nodes by 31 mV at slow_cold, which the PMOS sources gain and
+  the PMOS cascodes lose. The cascodes keep at least 110 mV (slow_hot).
+
+The wider pairs and the longer XMP_pc alone gave 75 mV at slow_cold. With
+those sizes, in ``modulator_dc`` at typical with x = 0.6, the inputs of the
+second OTA settled 14 to 21 mV below 0.9 V at the end of its integrating phase
+(13 to 19 mV with the final sizes), and a scratch run of ``ota_headroom`` with
+the inputs 21 mV lower left the tail only 58 mV at slow_cold. The NMOS density
+was halved for that reason. With the final sizes and the inputs 21 mV lower,
+the tail keeps 88 mV at slow_cold and both rows read 85.7 mV, still set by the
+PMOS sources (scratch runs at each corner). Note that the wider sinks work at
+a higher gm/Id (16 at slow_cold), which adds to the OTA's thermal noise, and
+the noise estimate has not been rerun.
+
+The table gives ota1's margins in mV, with the first sizes in parentheses,
+from ``signoff sim signoff/adc.toml ota_headroom --corner NAME`` at each
+corner, 2026-12-26. Every figure of ota2 lies within 0.5 mV of ota1's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Tail (XMT)
+     - 127.3 (66.0)
+     - 105.5 (47.8)
+     - 129.3 (54.8)
+     - 136.4 (79.7)
+   * - Input pair (XM1, XM2)
+     - 1300 (1348)
+     - 1174 (1219)
+     - 1040 (1093)
+     - 1496 (1543)
+   * - PMOS sources (XMPp, XMPn)
+     - 98.4 (65.0)
+     - 86.1 (55.1)
+     - 113.3 (77.2)
+     - 95.2 (62.4)
+   * - PMOS cascodes (XMPCp, XMPCn)
+     - 341.5 (374.4)
+     - 185.5 (216.0)
+     - 110.4 (146.2)
+     - 537.2 (569.5)
+   * - NMOS cascodes (XMNCp, XMNCn)
+     - 309.5 (309.8)
+     - 325.4 (325.8)
+     - 227.9 (228.2)
+     - 343.3 (343.6)
+   * - NMOS sinks (XMNp, XMNn)
+     - 135.4 (101.7)
+     - 136.1 (104.9)
+     - 163.5 (122.0)
+     - 119.5 (88.4)
+   * - ``ota1_headroom``
+     - 98.4 (65.0)
+     - 86.1 (47.8)
+     - 110.4 (54.8)
+     - 95.2 (62.4)
+
+Twenty fixed-seed mismatch samples at slow_cold (``signoff sim
+signoff/adc.toml ota_headroom --corner slow_cold --samples 20``, 2026-12-26)
+give the worst margins below, in mV. The smallest is a PMOS source of ota1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ota1
+     - ota2
+   * - Tail
+     - 94.9
+     - 94.8
+   * - Input pair
+     - 1164
+     - 1164
+   * - PMOS sources
+     - 72.4
+     - 74.8
+   * - PMOS cascodes
+     - 176.8
+     - 176.4
+   * - NMOS cascodes
+     - 304.3
+     - 302.7
+   * - NMOS sinks
+     - 124.5
+     - 118.0
+   * - Row
+     - 72.4
+     - 74.8
+
+The other rows that these devices bear on stay met with the final sizes. The
+table gives each bench's figure at each corner, from ``signoff sim`` of that
+bench, 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ``integrator1_gain.gain_db``
+     - 70.97
+     - 69.79
+     - 67.79
+     - 71.35
+   * - ``integrator1_settling.settle_ns``
+     - 80.1
+     - 87.4
+     - 90.8
+     - 71.8
+   * - ``ota_stability.ota1_dm_pm_deg``
+     - 92.3
+     - 105.3
+     - 102.5
+     - 88.1
+   * - ``ota_stability.ota1_cm_pm_deg``
+     - 102.5
+     - 118.6
+     - 105.7
+     - 102.0
+   * - ``ota_stability.ota2_dm_pm_deg``
+     - 84.9
+     - 91.4
+     - 90.5
+     - 80.9
+   * - ``ota_stability.ota2_cm_pm_deg``
+     - 106.4
+     - 112.4
+     - 105.3
+     - 108.5
+   * - ``ota_open_loop.ota1_idd_ua``
+     - 159.9
+     - 155.9
+     - 159.5
+     - 162.0
+
+``modulator_dc`` at typical with x = 0.6 draws 294.6 uA with a ones-density
+error of 0.0021. At slow_cold with x = -0.6 the second OTA's lowest input
+common mode is 0.889 V and the ones-density error 0.0031.
+``modulator_startup`` takes 5 clocks at slow_cold and 6 at fast_cold. Twenty
+mismatch samples of ``integrator1_offset`` at slow_cold read -0.041 to
+0.031 mV.
