@@ -694,12 +694,14 @@ def block_half(parts, prefix):
 
 
 def slices(parts):
+    # stacks no taller than about 25 um keep every diffusion within 15 um of its tap ring
     ota = "xota/"
     ota_half = {
-        "lower": [*parts.common_centroid(ota + "XMNp", ota + "XMNn"),
+        "lower": [*parts.common_centroid(ota + "XMNp", ota + "XMNn", stacks=2),
                   *parts.common_centroid(ota + "XMNCp", ota + "XMNCn"),
-                  *parts.common_centroid(ota + "XM1", ota + "XM2"),
-                  parts.stack(parts.dummies(ota + "XMT"), parts.units(ota + "XMT"), parts.dummies(ota + "XMT"))],
+                  *parts.common_centroid(ota + "XM1", ota + "XM2", stacks=3),
+                  *[parts.stack(parts.dummies(ota + "XMT"), parts.units(ota + "XMT", parts.devices[ota + "XMT"].nf // 4),
+                                parts.dummies(ota + "XMT")) for _ in range(4)]],
         "upper": [("vdd", [*parts.common_centroid(ota + "XMPp", ota + "XMPn", stacks=2),
                            *parts.common_centroid(ota + "XMPCp", ota + "XMPCn")])],
     }
