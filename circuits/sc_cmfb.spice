@@ -2,14 +2,14 @@
 .subckt sc_cmfb vdd vss outp outn cmfb vbn vrefp vrefn pha phab phb phbb
 
 * Sensing capacitors
-XCcp outp cmfb sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.10 pF, light load on the output
-XCcn outn cmfb sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ matched to XCcp
+XCcp outp cmfb sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, large against the wiring and the sink gates on cmfb
+XCcn outn cmfb sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ matched to XCcp
 
 * Refresh capacitors
-XCrpp tpp bpp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 53 fF, the pair on a side equals its sensing capacitor
-XCrpn tpn bpn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ matched to XCrpp so the share averages to 0.9 V
-XCrnp tnp bnp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ matched to XCrpp
-XCrnn tnn bnn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ matched to XCrpp
+XCrpp tpp bpp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, about eight times the wiring on each plate
+XCrpn tpn bpn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matched to XCrpp so the share averages to 0.9 V
+XCrnp tnp bnp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matched to XCrpp
+XCrnn tnn bnn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matched to XCrpp
 
 * Top plates to the references on pha
 * The VREFP switches sit in an n-well on VREFP, so their p+ on VREFP cannot
@@ -20,7 +20,7 @@ XMSbp tnp phab vrefp vrefp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 XMSbn tnn pha vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMSan
 
 * Bottom plates to vbn on pha
-XMBap bpp pha vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.14 MOhm at ss 0 C, tau 8 ns on 53 fF
+XMBap bpp pha vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.14 MOhm at ss 0 C, tau 28 ns on 0.2 pF
 XMBan bpn pha vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMBap
 XMBbp bnp pha vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMBap
 XMBbn bnn pha vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMBap

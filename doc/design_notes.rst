@@ -395,7 +395,7 @@ give the worst margins below, in mV. The smallest is a PMOS source of ota1.
 
 The other rows that these devices bear on stay met with the final sizes. The
 table gives each bench's figure at each corner, from ``signoff sim`` of that
-bench, 2026-12-26.
+bench on the schematic, 2026-12-26, before the first integrator was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +447,59 @@ common mode is 0.889 V and the ones-density error 0.0031.
 ``modulator_startup`` takes 5 clocks at slow_cold and 6 at fast_cold. Twenty
 mismatch samples of ``integrator1_offset`` at slow_cold read -0.041 to
 0.031 mV.
+
+Layout of the first integrator
+------------------------------
+
+``layout/integrator1.py`` reads the flattened netlist of integrator1 and
+draws it from single-finger devices made by the kit's Magic procedures
+(``make layout`` runs both steps). Each device, or each common-centroid group,
+is a stack of fingers whose gates are tied on the left and whose sources and
+drains are tied on the right, every net on its own vertical met2 strap. Rows
+of nfets (with the small capacitors) and rows of pfets, each in a tap ring and
+the pfets in wells by body net, face a channel of met3 tracks. Nets that leave
+a slice run on met4 trunks at the right. The straps of the lower row sit on
+even multiples of 0.6 um and those of the upper row on odd ones, so straps
+from both sides never meet. The capacitor array sits above the slices, its top
+plates on met5 lines over each column and its bottom plates on met2 lines in
+the gaps between columns.
+
+The failures met while drawing it follow.
+
+Device cells named by their path
+  Magic named each generated device after the path given to ``save``, so the
+  script found none of them. The device script now changes to its folder
+  first.
+
+Via4 over the capacitor's via3 field
+  The first array put the via4 of each top plate over the capm, where the
+  kit's cell has its field of via3. KLayout passed it and Magic flagged 40
+  overlapping contacts. Each via4 now sits on a met4 tab just beyond the capm.
+
+Mirrored halves placed after each other
+  The second half of a mirrored slice started where the first ended before it
+  was mirrored, so the block came out 486 um wide. Both halves are now placed
+  from the same left edge and the second is mirrored about a grid line right
+  of the first (300 um wide).
+
+Offset from unmatched wiring
+  The first extraction read 2.76 mV of residual offset without mismatch at
+  slow_cold (``signoff sim signoff/adc.toml integrator1_offset --corner
+  slow_cold --samples 0``), against 0.3 mV for the layout's share, and 6.80 mV
+  after the integrating-capacitor nets were shielded. Scratch runs of the same
+  deck with parts of the parasitic capacitance taken out of the extracted
+  netlist located it: -0.008 mV with none, 1.57 mV without the capacitance of
+  the unity-gain switches' inner nets. The channel tracks of the two mirrored
+  halves had been packed from the left as one set, so the two unity-gain
+  switches, and the two outputs, saw different wiring. Their boosted gates
+  reached 1.949 V and 1.913 V at the end of ph1, and outp had 234 fF to
+  ground against 131 fF on outn. The tracks of nets local to one half are now
+  packed as mirror images, each floating net (g, s, ci) runs on a full-width
+  track between its own shields, and the driven pairs (outputs, inputs,
+  sampling plates, reference selects) run on matched full-width tracks. The
+  same run now reads 0.0067 mV, and 0.038 mV with the re-sized OTA.
+
+Latch-up distance after the OTA re-size
+  The doubled tail and input pair made stacks of 18 fingers, whose middle
+  lay more than 15 um from the tap ring (Magic's LU.2, 25 markers). The input
+  pair is now three common-centroid stacks, the tail four and the sinks two.
