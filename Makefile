@@ -15,7 +15,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CIRCUITS := $(wildcard circuits/*.spice)
 
-.PHONY: all setup build loop layout demo test pytest signoff pending results crossings clean
+.PHONY: all setup build loop layout layout-png demo test pytest signoff pending results crossings clean
 
 all: build
 
@@ -41,6 +41,10 @@ $(LAYOUT)/devices/done: $(LAYOUT)/devices/devices.tcl
 
 $(LAYOUT)/integrator1.gds: $(LAYOUT)/devices/done layout/integrator1.py $(CIRCUITS)
 	$(KLAYOUT_PYTHON) layout/integrator1.py --devices $(LAYOUT)/devices --output $@
+
+# picture of the drawn block for the documents
+layout-png: $(LAYOUT)/integrator1.gds
+	$(KLAYOUT_PYTHON) layout/render.py $< doc/integrator1_layout.png --width 800 --height 940
 
 # install the Python packages the scripts import
 setup:

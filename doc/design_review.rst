@@ -136,6 +136,60 @@ Second review
        -0.6, 0, +0.6 (the whole ``signoff run`` of 2026-12-26); 0.635 V with
        Cs2's plates shorted in ph1. Met.
 
+Layout and model review
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - The model mixed units, put input-referred noise on the state and used
+       the gain error as the pole.
+     - serious
+     - The model is to be written in volts with b·Vref·y, noise and offsets
+       entering as a1·(u + vos + v), and λ and g kept apart.
+     - Model tests and the ``model_agreement`` row.
+     - Not built yet; the model and its rows stand in ``signoff/pending``.
+   * - Charge coupled onto the floating gate nets by clock and boost wires
+       gives a systematic offset of about 1 mV per fC of p/n difference.
+     - serious
+     - Every floating net (g, s and ci, each side) runs on a full-width
+       track between its own vss shields and on a trunk between shield
+       trunks. The unity-gain switches, input switches and CMFB halves are
+       drawn as mirror images, and the tracks of nets local to one half are
+       packed as mirror images. The driven pairs run on matched full-width
+       tracks.
+     - Own row ``offset_nominal``: ``integrator1_offset`` without mismatch
+       at slow_cold on the extraction, within +-0.3 mV.
+     - RESULT_OFFSET_NOMINAL
+   * - Probed inner nets are renamed or lost in the flat extraction, and an
+       unresolved probe voids a run under a layout fault.
+     - serious
+     - The reference selects are ports of the reference DAC and nets of
+       integrator1 (selp, seln), and g_p, g_n, s_p, s_n, selp and seln are
+       labelled on met4 in the top cell. ``modulator_dc`` probes
+       xmod.xint1.selp and seln, which resolve on both netlists.
+     - The layout fault ``layout_offset_plates_swapped``.
+     - RESULT_LAYOUT_FAULT
+   * - Model parameters had no producing deck, and ε1 read at the end of φ2
+       lies below the solver tolerance.
+     - moderate
+     - A comparator trip-point deck now exists (``comparator_offset``); the
+       model benches and the fitted ε1 are to follow with the model.
+     - ``comparator_offset`` (20 samples at slow_cold); the model benches.
+     - RESULT_COMPARATOR
+   * - CI time near 30 minutes once the first integrator is extracted.
+     - moderate
+     - The extracted run is timed on a clean clone and recorded in the
+       README.
+     - ``make test`` on a clean clone.
+     - RESULT_CI_TIME
+
 Cases that held
 ---------------
 
