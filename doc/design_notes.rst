@@ -503,3 +503,30 @@ Latch-up distance after the OTA re-size
   The doubled tail and input pair made stacks of 18 fingers, whose middle
   lay more than 15 um from the tap ring (Magic's LU.2, 25 markers). The input
   pair is now three common-centroid stacks, the tail four and the sinks two.
+
+Common mode of the first OTA after extraction
+  On the extraction the first OTA's lowest incremental gain read 46.6 dB at
+  slow_hot (``signoff sim signoff/adc.toml integrator1_gain --corner
+  slow_hot``), against 67.8 dB on the schematic, and the second OTA's lowest
+  input common mode in ``modulator_dc`` at slow_cold, x = 0.6, read 0.70 V
+  against its 0.8 V floor. The output common mode sat near 0.93 V in ph1 and
+  1.07 V in ph2, so the largest state drove a cascode out of saturation, and
+  the second integrator's sampling capacitors carried the step. The CMFB's
+  capacitors (0.1 pF sensing, 53 fF refresh) were small against about 25 fF
+  of wiring on each refresh plate and 0.14 pF on cmfb, next to the doubled
+  sink gates. A scratch run of the gain deck with the extracted CMFB
+  capacitors enlarged to 14 x 14 um and 10 x 10 um read 65.0 dB, while
+  removing the wiring of the integrating-capacitor nets instead changed
+  nothing (43.5 dB). The CMFB now uses 0.4 pF sensing and 0.2 pF refresh
+  capacitors, and the same bench reads 65.8 dB at slow_hot on the new
+  extraction.
+
+Pole of the first integrator on the extraction
+  The integrating capacitor's summing-side plate floats in ph1 and its
+  wiring (about 190 fF to ground and 104 fF between the two sides on the
+  extraction) shares charge with it each clock. A scratch copy of
+  ``integrator1_offset`` at slow_cold that stepped X1 to -0.2 V and then held
+  the increment at zero read X1 growing from -0.1965 V to -0.2019 V over 20
+  clocks on the extraction, against -0.1811 V to -0.1806 V on the schematic.
+  That is a pole of about 1.0013 per clock, well inside pi/OSR, and a value
+  the real-number model can take over.
