@@ -10,7 +10,7 @@ petite-telemetry-adc is a second-order switched-capacitor delta-sigma modulator 
  clk ─► clock_generator: ph1 ph1e ph2 ph2e and complements      ibias 10 µA ─► bias
 ```
 
-Every block is hand-written SPICE in `circuits/`, one subcircuit a file, using only `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`. The benches in `benches/` are plain ngspice decks. The loop coefficients are a1 = b1 = 1/3, a2 = 1/3, b2 = 1/9 (`scripts/loop_coefficients.py`).
+Every block is hand-written SPICE in `circuits/`, one subcircuit a file, using only `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1`. The benches in `benches/` are plain ngspice decks. The first integrator is drawn by `layout/integrator1.py` (see Layout below), and every row that simulates it runs on its extracted netlist. The loop coefficients are a1 = b1 = 1/3, a2 = 1/3, b2 = 1/9 (`scripts/loop_coefficients.py`).
 
 ## Results
 
@@ -77,6 +77,14 @@ make test
 CI runs `bash .ci/run`, which installs the apt packages and runs
 `make test`, whose set-up installs the pip packages. The whole sign-off run above took 24 minutes on 8 cores.
 
+## Layout
+
+`make layout` draws the first integrator into `build/layout/integrator1.gds`. The kit's Magic device procedures make each single-finger transistor and capacitor unit, and a klayout.db script places and wires them from the netlist in `circuits/`, so the layout follows every size change. Rows of nfets and pfets in tap rings face channels of met3 tracks, nets that leave a row run on met4 trunks, and the 40 capacitor units sit in a 5 x 8 common-centroid array inside a ring of dummies. The unity-gain switches, the input switches and the CMFB are drawn as mirrored halves, and the floating nets (g, s and ci, each side) run between shields. `signoff run signoff/integrator1.toml` checks it with the KLayout deck and Magic's full rules, matches it in netgen and extracts its capacitance.
+
+![First integrator](doc/integrator1_layout.png)
+
+`make layout-png` redraws the picture from the GDS.
+
 ## Sign-off
 
 The project needs the `signoff` command, with ngspice 45 and SKY130 under `$PDK_ROOT`. The limits are the specification's, in `signoff/adc.limits.toml`, included by `signoff/adc.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, with its reason.
@@ -84,5 +92,5 @@ The project needs the `signoff` command, with ngspice 45 and SKY130 under `$PDK_
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/design_notes.rst`: design failures met, with cause and fix, including the layout's.
 - `doc/crossings.rst`: the shortest bench of each block at the crossings of the supply, temperature and passive ranges, written by `make crossings` (`crossings/crossings.toml`, run outside CI).
