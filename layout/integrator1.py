@@ -377,7 +377,6 @@ class Channel:
             spans[net] = (min(low, x), max(high, x))
         left = min(low for low, _ in spans.values()) - 0.5
         self.tracks = []
-        self.left = left
 
         # each floating net between shields, then the matched pairs, full width
         for pair in SENSITIVE:
@@ -548,7 +547,6 @@ class Slice:
             if ring:
                 spans[ring] += macro.box.transformed(move)
         used = [x for _, x, _, _ in self.channel.straps]
-        self.rings = []
         ties = {}
         for ring, box in sorted(spans.items(), key=lambda item: item[0][-1]):
             parity = 0 if ring[0] == "lower" else 1
@@ -561,7 +559,6 @@ class Slice:
             used.append(x)
             net = self.lower_tie if ring[0] == "lower" else ring[2]
             self.channel.add(net, x, "tie_" + ring[0], "met2")
-            self.rings.append(ring)
 
     def draw(self, cell, bottom, trunks):
         drawing = self.drawing
