@@ -11,7 +11,7 @@ You run them outside CI with ``make crossings``, which rewrites this page.
 
 This page was written by ``scripts/crossings_report.py`` from ``build/signoff/crossings/report.json``,
 made by ``signoff run crossings/crossings.toml --only spec`` (signoff 1.6c) on 2026-12-26.
-Its spec check reads PASS, with 14 of 14 items passed in 965 s, and the run's verdict was PARTIAL (a run limited by ``--only`` is never a sign-off).
+Its spec check reads FAIL, with 13 of 14 items passed in 413 s, and the run's verdict was FAIL (a run limited by ``--only`` is never a sign-off).
 
 Corners
 -------
@@ -49,7 +49,7 @@ Benches
 | modulator_startup    | integrator2 and reference_dac, which only the whole modulator exercises    |
 +----------------------+----------------------------------------------------------------------------+
 
-The sign-off's other benches are not run at the crossings: ``modulator_dc``, ``integrator1_gain``, ``integrator1_offset``.
+The sign-off's other benches are not run at the crossings: ``modulator_dc``, ``integrator1_gain``, ``integrator1_offset``, ``comparator_offset``, ``ota_headroom``.
 No row draws mismatch samples.
 
 Results
@@ -60,15 +60,15 @@ A value marked with an asterisk misses its limit. A dash means the bench gave no
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 | Row                          | Limit                    | slow_cold_high_supply | fast_hot_low_supply | slow_cold_low_passives | fast_cold_high_passives | Netlist   | Status |
 +==============================+==========================+=======================+=====================+========================+=========================+===========+========+
-| ota1_open_loop_gain          | at least 60 dB           | 66.358                | 63.97               | 65.239                 | 67.108                  | schematic | pass   |
+| ota1_open_loop_gain          | at least 60 dB           | 70.589                | 66.658              | 69.589                 | 71.325                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| ota1_phase_margin            | at least 60 deg          | 91.508                | 95.396              | 102.51                 | 89.896                  | schematic | pass   |
+| ota1_phase_margin            | at least 60 deg          | 90.707                | 93.592              | 99.744                 | 89.348                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| ota1_cmfb_phase_margin       | at least 45 deg          | 100.26                | 109.52              | 124.12                 | 99.384                  | schematic | pass   |
+| ota1_cmfb_phase_margin       | at least 45 deg          | 89.09                 | 94.377              | 91.497                 | 89.254                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| ota2_phase_margin            | at least 60 deg          | 85.267                | 86.547              | 89.213                 | 84.641                  | schematic | pass   |
+| ota2_phase_margin            | at least 60 deg          | 85.909                | 86.477              | 87.181                 | 85.653                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| ota2_cmfb_phase_margin       | at least 45 deg          | 109.11                | 114.35              | 118.39                 | 110.45                  | schematic | pass   |
+| ota2_cmfb_phase_margin       | at least 45 deg          | 99.698                | 101.75              | 94.887                 | 102.05                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 | comparator_resolve           | at most 10 ns            | 1.6018                | 1.5328              | 2.4121                 | 1.1406                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
@@ -82,17 +82,17 @@ A value marked with an asterisk misses its limit. A dash means the bench gave no
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 | clock_early_lead             | at least 0.5 ns          | 1.0138                | 1.361               | 1.5642                 | 0.8297                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| settling                     | at most 200 ns           | 92.175                | 76.889              | 72.619                 | 91.352                  | schematic | pass   |
+| settling                     | at most 200 ns           | 112.8                 | 100.49              | 89.007                 | 109.62                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| startup                      | at most 32 clocks        | 4                     | 5                   | 5                      | 5                       | schematic | pass   |
+| startup                      | at most 32 clocks        | 48 *                  | 48 *                | 48 *                   | 48 *                    | schematic | fail   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| reference_first_current      | at most 1 uA             | 0.0078637             | 0.22984             | 0.0064193              | 0.0078831               | schematic | pass   |
+| reference_first_current      | at most 1 uA             | 0.082361              | 0.23439             | 0.067408               | 0.081805                | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 
 Failures
 --------
 
-Every row was met at every crossing.
+- ``startup``: 48 clocks (at most 32) at slow_cold_high_supply; 4 values from 48 to 48, 4 outside
 
 Notes from the run
 ------------------
@@ -101,5 +101,5 @@ Notes from the run
 - comparator: simulated from the SPICE netlist, with no layout extracted
 - bootstrap_switch, boosted_switch: simulated from the SPICE netlist, with no layout extracted
 - clock_generator: simulated from the SPICE netlist, with no layout extracted
-- bias, clock_generator, integrator1, integrator2: simulated from the SPICE netlist, with no layout extracted
-- bias, clock_generator, integrator1, integrator2, comparator: simulated from the SPICE netlist, with no layout extracted
+- bias, clock_generator, integrator2: simulated from the SPICE netlist, with no layout extracted
+- bias, clock_generator, integrator2, comparator: simulated from the SPICE netlist, with no layout extracted

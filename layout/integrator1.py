@@ -30,8 +30,8 @@ TRACK_PITCH = 0.8
 TRUNK = 0.4
 TRUNK_PITCH = 1.0
 
-# nets that float while the offset is stored: matched tracks between shields
-SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n")]
+# nets that float in one phase, and the bias lines: each on its own track between shields
+SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n"), ("cmfb",), ("vbn",), ("vbp",), ("vbnc",), ("vbpc",)]
 SHIELD = "vss"
 
 # driven pairs kept on matched full-width tracks
