@@ -530,3 +530,15 @@ Pole of the first integrator on the extraction
   clocks on the extraction, against -0.1811 V to -0.1806 V on the schematic.
   That is a pole of about 1.0013 per clock, well inside pi/OSR, and a value
   the real-number model can take over.
+
+Clock beside the CMFB node
+  With the larger CMFB capacitors the output common mode still sat 50 to
+  66 mV above 0.9 V at the end of ph2 in ``modulator_startup`` at every
+  crossing (``make crossings``), so the start-up row read 48 clocks. Scratch
+  runs of ``integrator1_offset`` at slow_cold read 0.959 V in ph2 and
+  0.897 V in ph1 on the extraction, and 0.908 V in both with the wiring of the
+  CMFB nets taken out, while taking out the wiring of g, s or ci changed
+  nothing. The cmfb track ran beside the ph1 track (24 fF), so every fall of
+  ph1 pulled about 39 fC out of cmfb, which floats in ph2. vbn had the same
+  24 fF to ph1. cmfb and the four bias lines now run between shields like the
+  floating nets, and their largest coupling to a clock is 1.6 fF.
