@@ -11,7 +11,7 @@ You run them outside CI with ``make crossings``, which rewrites this page.
 
 This page was written by ``scripts/crossings_report.py`` from ``build/signoff/crossings/report.json``,
 made by ``signoff run crossings/crossings.toml --only spec`` (signoff 1.6c) on 2026-12-26.
-Its spec check reads FAIL, with 13 of 14 items passed in 413 s, and the run's verdict was FAIL (a run limited by ``--only`` is never a sign-off).
+Its spec check reads PASS, with 14 of 14 items passed in 466 s, and the run's verdict was PARTIAL (a run limited by ``--only`` is never a sign-off).
 
 Corners
 -------
@@ -82,17 +82,17 @@ A value marked with an asterisk misses its limit. A dash means the bench gave no
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 | clock_early_lead             | at least 0.5 ns          | 1.0138                | 1.361               | 1.5642                 | 0.8297                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| settling                     | at most 200 ns           | 112.8                 | 100.49              | 89.007                 | 109.62                  | schematic | pass   |
+| settling                     | at most 200 ns           | 111.45                | 99.986              | 89.478                 | 108.47                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| startup                      | at most 32 clocks        | 48 *                  | 48 *                | 48 *                   | 48 *                    | schematic | fail   |
+| startup                      | at most 32 clocks        | 2                     | 3                   | 3                      | 3                       | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| reference_first_current      | at most 1 uA             | 0.082361              | 0.23439             | 0.067408               | 0.081805                | schematic | pass   |
+| reference_first_current      | at most 1 uA             | 0.089632              | 0.23439             | 0.073361               | 0.089039                | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 
 Failures
 --------
 
-- ``startup``: 48 clocks (at most 32) at slow_cold_high_supply; 4 values from 48 to 48, 4 outside
+Every row was met at every crossing.
 
 Notes from the run
 ------------------
