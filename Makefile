@@ -73,7 +73,9 @@ pending:
 
 # README's table of results, from the report of the last whole sign-off run
 results:
-	$(PYTHON) scripts/results_table.py --table $(BUILD)/signoff/adc/spec/table.md --readme README.md
+	$(PYTHON) scripts/results_table.py --table $(BUILD)/signoff/adc/spec/table.md --readme README.md \
+	  --config signoff/adc.limits.toml --config signoff/adc.toml \
+	  --extracted modulator_dc,modulator_startup,integrator1_settling,integrator1_gain,integrator1_offset
 
 # shortest bench of each block at the crossings of the ranges, outside make test
 # The report is written even when a row fails, and the run's exit status is kept.

@@ -542,3 +542,24 @@ Clock beside the CMFB node
   ph1 pulled about 39 fC out of cmfb, which floats in ph2. vbn had the same
   24 fF to ph1. cmfb and the four bias lines now run between shields like the
   floating nets, and their largest coupling to a clock is 1.6 fF.
+
+Wiring against the removed estimates
+  The schematic of integrator1 carried estimated wire capacitors, now
+  removed. The table compares them with the capacitance of the extracted net
+  (``signoff extract signoff/integrator1.toml integrator1`` on the final
+  layout). Part of each extracted total lies between the two plates of the
+  net's own capacitor units beside the MIM device, which adds to those
+  capacitors rather than loading the node. The p and n nets agree within
+  2 fF, and the n side is left out.
+
+  =======  ========  =========  ==================  ========  ==========
+  Net      Estimate  Extracted  Beside its own MIM  Rest      To vss
+  =======  ========  =========  ==================  ========  ==========
+  s_p      40 fF     488 fF     181 fF              307 fF    191 fF
+  g_p      20 fF     356 fF     90 fF               265 fF    188 fF
+  ci_p     20 fF     645 fF     272 fF              374 fF    188 fF
+  outp     150 fF    746 fF     272 fF              474 fF    245 fF
+  cs_p     60 fF     362 fF     91 fF               271 fF    136 fF
+  =======  ========  =========  ==================  ========  ==========
+
+  The block measures 304.9 um x 357.9 um. AREA_WIRING_TEXT
