@@ -562,4 +562,8 @@ Wiring against the removed estimates
   cs_p     60 fF     362 fF     91 fF               271 fF    136 fF
   =======  ========  =========  ==================  ========  ==========
 
-  The block measures 304.9 um x 357.9 um. AREA_WIRING_TEXT
+  The block measures 304.9 um x 357.9 um. ``signoff run
+  signoff/integrator1.toml --only drc,lvs,pex`` on the final layout gives
+  integrator1.area_um2 = 109111 and integrator1.wiring_fF = 6809, the sum of
+  every extracted wiring capacitor, the array's plate-to-plate share
+  included.

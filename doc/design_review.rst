@@ -166,7 +166,10 @@ Layout and model review
        tracks.
      - Own row ``offset_nominal``: ``integrator1_offset`` without mismatch
        at slow_cold on the extraction, within +-0.3 mV.
-     - RESULT_OFFSET_NOMINAL
+     - 0.013 mV at slow_cold on the extraction (``make test`` on a clean clone of 6847971, 2026-12-26). The first two
+       layouts read 2.76 and 6.80 mV (design notes). Met. The 20 mismatch
+       samples on the extraction read -1.48 to +0.75 mV against the
+       specification's 1 mV, a miss that stands in ``signoff/pending``.
    * - Probed inner nets are renamed or lost in the flat extraction, and an
        unresolved probe voids a run under a layout fault.
      - serious
@@ -175,20 +178,28 @@ Layout and model review
        labelled on met4 in the top cell. ``modulator_dc`` probes
        xmod.xint1.selp and seln, which resolve on both netlists.
      - The layout fault ``layout_offset_plates_swapped``.
-     - RESULT_LAYOUT_FAULT
+     - ``signoff run signoff/integrator1.toml --only lvs`` on a copy with the
+       fault applied failed on unmatched nets g_p, g_n, s_n of the layout
+       (2026-12-26), not on a voided run. ``modulator_dc`` resolved
+       xmod.xint1.selp and seln on the extraction in every run of the same
+       ``make test``.
    * - Model parameters had no producing deck, and ε1 read at the end of φ2
        lies below the solver tolerance.
      - moderate
      - A comparator trip-point deck now exists (``comparator_offset``); the
        model benches and the fitted ε1 are to follow with the model.
      - ``comparator_offset`` (20 samples at slow_cold); the model benches.
-     - RESULT_COMPARATOR
+     - -20.6 to +15.3 mV over the 20 samples at slow_cold against +-50 mV
+       (``make test`` on a clean clone of 6847971, 2026-12-26). Met. The model benches are not built.
    * - CI time near 30 minutes once the first integrator is extracted.
      - moderate
      - The extracted run is timed on a clean clone and recorded in the
        README.
      - ``make test`` on a clean clone.
-     - RESULT_CI_TIME
+     - The adc configuration's spec check took 3007 s on 8 cores in
+       ``make test`` on a clean clone of 6847971 (2026-12-26), over the
+       30 minutes aimed at. Most of it is the twelve ``modulator_dc`` runs at
+       a 1 ns step on the extraction, 16 to 20 minutes each. Not met.
 
 Cases that held
 ---------------
