@@ -79,7 +79,7 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs the apt packages and runs
-`make test`, whose set-up installs the pip packages. On a clean clone of 6847971 with 8 cores, the adc configuration's spec check alone took 50 minutes (3007 s), over the 30 minutes aimed at. The twelve 224-clock `modulator_dc` runs on the extracted first integrator, at the 1 ns step the solver comparison called for, took 16 to 20 minutes each, about 210 CPU-minutes, the 21 `integrator1_offset` runs about 5 minutes each and the four `integrator1_gain` runs about 8.5 minutes each.
+`make test`, whose set-up installs the pip packages. On clean clones of 6847971 and 5a523d8 with 8 cores, the adc configuration's spec check alone took 50 minutes (3007 s and 2961 s), and the whole `make test` about an hour, over the 30 minutes aimed at. The twelve 224-clock `modulator_dc` runs on the extracted first integrator, at the 1 ns step the solver comparison called for, took 16 to 20 minutes each, about 210 CPU-minutes, the 21 `integrator1_offset` runs about 5 minutes each and the four `integrator1_gain` runs about 8.5 minutes each.
 
 ## Layout
 
