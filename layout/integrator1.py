@@ -640,31 +640,10 @@ class Parts:
                                      self.units(second, b), self.units(first, a), self.dummies(first)))
         return result
 
-    def each(self, prefix, kind, body=None):
-        """One stack for every device under prefix of this kind (and body)."""
-        stacks = []
-        for name, device in self.devices.items():
-            if name.startswith(prefix) and device.kind == kind and self.used[name] == 0:
-                if body is None or device.nets[3] == body:
-                    stacks.append(self.stack(self.units(name)))
-        return stacks
-
-    def bodies(self, prefix):
-        return list(dict.fromkeys(d.nets[3] for n, d in self.devices.items()
-                                  if n.startswith(prefix) and d.kind == "pfet" and self.used[n] == 0))
-
     def capacitor(self, name):
         device = self.devices[name]
         self.used[name] += 1
         return build_capacitor(self.drawing, unit_of(device), device.nets[0], device.nets[1])
-
-    def capacitors(self, prefix):
-        result = []
-        for name, device in self.devices.items():
-            if name.startswith(prefix) and device.kind == "cap" and self.used[name] == 0:
-                self.used[name] += 1
-                result.append(build_capacitor(self.drawing, unit_of(device), device.nets[0], device.nets[1]))
-        return result
 
     def check(self):
         for name, device in self.devices.items():
@@ -684,10 +663,8 @@ def named_half(parts, names):
 
 
 def block_half(parts, prefix):
-    """A switch or driver block: nfets below, pfets above by body, capacitors beside."""
-    return {"lower": parts.each(prefix, "nfet"),
-            "upper": [(body, parts.each(prefix, "pfet", body)) for body in parts.bodies(prefix)],
-            "caps": parts.capacitors(prefix)}
+    """A switch or driver block: every device under prefix not drawn yet."""
+    return named_half(parts, [name for name in parts.devices if name.startswith(prefix) and parts.used[name] == 0])
 
 
 def slices(parts):
