@@ -179,7 +179,7 @@ module modulator_model;
     if (gain1 <= 0 || gain2 <= 0 || beta1 <= 0 || beta2 <= 0)
       $fatal(1, "%s: gains and betas must be positive", params_path);
     if (vn_ota1_v2 < 0 || vn_ota2_v2 < 0) $fatal(1, "%s: noise variances must not be negative", params_path);
-    if (temp_c <= -273.15) $fatal(1, "%s: temp_c = %g C is below absolute zero", params_path, temp_c);
+    if (temp_c < -273.15) $fatal(1, "%s: temp_c = %g C is below absolute zero", params_path, temp_c);
 
     // coefficients
     a1 = cs1 / ci1;
