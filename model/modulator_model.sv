@@ -21,7 +21,7 @@ module modulator_model;
   real a1, b1, a2, b2;
   real lambda1, lambda2, g1, g2, sigma1, sigma2;
 
-  // state
+  // loop state
   real u, v1, v2, x1, x2;
   integer y;
 
@@ -119,7 +119,7 @@ module modulator_model;
     return values[parameter_index(name)];
   endfunction
 
-  // Gaussian pair by Box-Muller
+  // draw a Gaussian pair by Box-Muller
   // Uniform draws are offset by half a step so that the logarithm never sees zero.
   task automatic draw_gaussians(output real first, output real second);
     real radius, angle;
@@ -181,19 +181,19 @@ module modulator_model;
     if (vn_ota1_v2 < 0 || vn_ota2_v2 < 0) $fatal(1, "%s: noise variances must not be negative", params_path);
     if (temp_c < -273.15) $fatal(1, "%s: temp_c = %g C is below absolute zero", params_path, temp_c);
 
-    // coefficients
+    // set coefficients
     a1 = cs1 / ci1;
     b1 = cs1 / ci1;
     a2 = cs2 / ci2;
     b2 = cd2 / ci2;
 
-    // poles and gain errors
+    // set poles and gain errors
     lambda1 = 1.0 - (cs1 + cp1) / (ci1 * gain1);
     lambda2 = 1.0 - (cs2 + cp2) / (ci2 * gain2);
     g1 = (1.0 - 1.0 / (gain1 * beta1)) * (1.0 - eps1);
     g2 = (1.0 - 1.0 / (gain2 * beta2)) * (1.0 - eps2);
 
-    // sampled noise
+    // set sampled noise
     sigma1 = $sqrt(4.0 * BOLTZMANN * (temp_c + 273.15) / cs1
                    + 2.0 * BOLTZMANN * (temp_c + 273.15) / coff1 + vn_ota1_v2);
     sigma2 = $sqrt(4.0 * BOLTZMANN * (temp_c + 273.15) / cs2
@@ -217,30 +217,30 @@ module modulator_model;
       if (states_fd == 0) $fatal(1, "cannot write %s", states_path);
     end
 
-    // initial state
+    // reset state
     x1 = 0.0;
     x2 = 0.0;
     y = (hold_y != 0) ? hold_y : 1;
 
     for (int n = 0; n < clocks; n++) begin
-      // input
+      // form input
       if (tone)
         u = amplitude * $sin(2.0 * PI * cycles * n / clocks);
       else
         u = dc * vref;
 
-      // noise
+      // draw noise
       draw_gaussians(v1, v2);
       v1 = sigma1 * v1;
       v2 = sigma2 * v2;
 
-      // first integrator
+      // step first integrator
       x1 = lambda1 * x1 + g1 * (a1 * (u + vos1 + v1) - b1 * vref * y);
 
-      // second integrator
+      // step second integrator
       x2 = lambda2 * x2 + g2 * (a2 * (x1 + vos2 + v2) - b2 * vref * y);
 
-      // comparator
+      // decide
       if (hold_y != 0)
         y = hold_y;
       else
