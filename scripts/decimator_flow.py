@@ -17,7 +17,7 @@ DESIGN = pathlib.PurePath("sky130hd", "decimator", "base")
 TIMEOUT_S = 3600
 
 STAGE = re.compile(r"^Running (\S+), stage (\S+)")
-SECTION = re.compile(r"^=+\n(.+?)\n-+\n(.*?)(?=^=+\n|\Z)", re.M | re.S)
+SECTION = re.compile(r"^=+\n([^\n]+)\n-+\n(.*?)(?=^=+\n|\Z)", re.M | re.S)
 
 
 class FlowError(Exception):
@@ -66,7 +66,10 @@ def number(pattern, text, where):
     found = re.findall(pattern, text, re.M)
     if len(found) != 1:
         raise FlowError(f"{where}: expected one match of '{pattern}', found {len(found)}")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise FlowError(f"{where}: '{found[0]}' is not a number") from None
 
 
 def route_violations(drc_report):
