@@ -189,7 +189,8 @@ module modulator_model;
 
     // set poles and gain errors
     lambda1 = 1.0 - (cs1 + cp1) / (ci1 * gain1);
-    lambda2 = 1.0 - (cs2 + cp2) / (ci2 * gain2);
+    // Cd2 shares the second summing node with Cs2 while it integrates, so it leaks too.
+    lambda2 = 1.0 - (cs2 + cd2 + cp2) / (ci2 * gain2);
     g1 = (1.0 - 1.0 / (gain1 * beta1)) * (1.0 - eps1);
     g2 = (1.0 - 1.0 / (gain2 * beta2)) * (1.0 - eps2);
 
