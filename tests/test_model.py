@@ -180,9 +180,6 @@ def mean_tone_sndr(folder, simulation, params_path):
     return 10 * math.log10(np.mean(signal_power) / np.mean(noise_power))
 
 
-@pytest.mark.xfail(strict=True, reason="the ten times worse second integrator raises the SNDR averaged over "
-                   "32 seeds by 0.55 dB (83.64 to 84.18 dB), over the 0.5 dB allowed; the offset of 1 mV against "
-                   "10 mV alone shifts the averaged in-band noise by about 0.3 dB")
 def test_second_integrator_errors_barely_move_sndr(tmp_path):
     # One run scatters by about 1 dB, so the in-band noise is averaged over 32 seeds.
     simulation = compile_model(tmp_path)
