@@ -284,6 +284,23 @@ def read_measures(text, names, source="deck output"):
     return found
 
 
+def read_vector(text, name, count, source="deck output"):
+    """Numbers printed as 'name = a b ...'; a missing, unparsed or unfound one fails."""
+    match = re.search(rf"^{name} = (.*)$", text, re.MULTILINE)
+    if not match:
+        raise ParameterError(f"{source}: {name} is not printed")
+    words = match.group(1).split()
+    if len(words) != count:
+        raise ParameterError(f"{source}: {name} holds {len(words)} numbers, expected {count}")
+    try:
+        numbers = [float(word) for word in words]
+    except ValueError:
+        raise ParameterError(f"{source}: {name} does not parse: '{match.group(1)}'") from None
+    if not all(math.isfinite(number) and abs(number) < NOT_FOUND for number in numbers):
+        raise ParameterError(f"{source}: a measure of {name} found nothing")
+    return numbers
+
+
 def read_columns(path, columns):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -380,51 +397,36 @@ def measure_capacitors(settings, subcircuits, folder, log):
     return capacitors, elapsed
 
 
-def measure_integrator1_transient(settings, folder, log):
-    deck = write_deck(TEMPLATES / "integrator1_settling.sp", folder / "integrator1_settling",
+def measure_integrator1(settings, folder, log):
+    """Drift, gain and settling of the first integrator from one transient."""
+    deck = write_deck(TEMPLATES / "integrator1_steps.sp", folder / "integrator1_steps",
                       {"HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"]})
     text, elapsed = run_deck(deck, log)
-    values = read_measures(text, ["x1_start_v", "x1_stop_v", "drift_clocks", "x1_drift_uv",
-                                  "step_start_s", "step_end_s", "step_from_v", "step_final_v"],
-                           "integrator1_settling")
-    if not values["step_end_s"] > values["step_start_s"] + 100e-9:
-        raise ParameterError("integrator1_settling: ph2 edges of the step not found")
+    values = read_measures(text, ["x1_start_v", "x1_stop_v", "drift_clocks", "x1_drift_uv"],
+                           "integrator1_steps")
+    states = [read_vector(text, f"state_{index}", 2, "integrator1_steps") for index in range(5)]
+    steps = [read_vector(text, f"step_{index}", 4, "integrator1_steps") for index in range(2)]
 
-    data = read_columns(deck.parent / "settling.dat", 2)
-    time_s, value = data[:, 0], data[:, 1]
-    final_time = values["step_end_s"] - 3e-9
-    window = (time_s >= values["step_start_s"]) & (time_s <= final_time)
-    tau = settling_time_constant(time_s[window], value[window],
-                                 values["step_from_v"], values["step_final_v"])
-    values["tau_s"] = tau
-    values["settle_time_s"] = values["step_end_s"] - values["step_start_s"]
-    return values, elapsed
-
-
-def measure_integrator1_gain(settings, folder, log):
-    deck = write_deck(TEMPLATES / "integrator1_gain.sp", folder / "integrator1_gain",
-                      {"HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"]})
-    text, elapsed = run_deck(deck, log)
-    states = []
-    for index in range(5):
-        match = re.search(rf"^state_{index} = (\S+) (\S+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise ParameterError(f"integrator1_gain: state_{index} is not printed")
-        try:
-            output, inputs = float(match.group(1)), float(match.group(2))
-        except ValueError:
-            raise ParameterError(f"integrator1_gain: state_{index} does not parse") from None
-        if not (math.isfinite(output) and math.isfinite(inputs)) or max(abs(output), abs(inputs)) >= NOT_FOUND:
-            raise ParameterError(f"integrator1_gain: the measure of state_{index} found nothing")
-        states.append((output, inputs))
+    # incremental gain between successive states
     gains = []
     for (output_low, input_low), (output_high, input_high) in zip(states, states[1:]):
         step_out, step_in = output_high - output_low, input_high - input_low
-        if step_out < 0.1 or step_in <= 0:
-            raise ParameterError(f"integrator1_gain: state step {step_out:.4g} V with input step "
+        if abs(step_out) < 0.1 or step_out * step_in <= 0:
+            raise ParameterError(f"integrator1_steps: state step {step_out:.4g} V with input step "
                                  f"{step_in:.4g} V is not a gain measurement")
         gains.append(step_out / step_in)
-    return states, gains, elapsed
+
+    # time constant of each step's tail
+    data = read_columns(deck.parent / "settling.dat", 2)
+    time_s, value = data[:, 0], data[:, 1]
+    fits = []
+    for start, end, from_v, final_v in steps:
+        if not end > start + 100e-9:
+            raise ParameterError("integrator1_steps: ph2 edges of a step not found")
+        window = (time_s >= start) & (time_s <= end - 3e-9)
+        tau = settling_time_constant(time_s[window], value[window], from_v, final_v)
+        fits.append({"start_s": start, "end_s": end, "from_v": from_v, "final_v": final_v, "tau_s": tau})
+    return values, states, gains, fits, elapsed
 
 
 def measure_comparator(settings, folder, log):
@@ -495,31 +497,37 @@ def extract(arguments):
     beta2 = capacitors["ci2"] / (capacitors["ci2"] + capacitors["cs2"] + capacitors["cd2"] + capacitors["cp2"])
     log.parameter("beta2", beta2, "capacitor_units", "ci2/(ci2 + cs2 + cd2 + cp2)")
 
-    # first OTA gain
-    states, gains, times["integrator1_gain"] = measure_integrator1_gain(settings, folder, log)
-    for (output_v, input_v) in states:
+    # first integrator drift, gain and settling
+    transient, states, gains, fits, times["integrator1_steps"] = measure_integrator1(settings, folder, log)
+    for output_v, input_v in states:
         log.note(f"  X1 {output_v:+.4f} V, OTA input {input_v * 1e6:+.2f} uV")
     gain1 = min(gains)
-    log.parameter("gain1", gain1, "integrator1_gain",
-                  f"lowest incremental gain of {len(gains)} steps of X1 from {states[0][0]:+.3f} to "
-                  f"{states[-1][0]:+.3f} V ({20 * math.log10(gain1):.2f} dB; measures vo, vi at the "
-                  f"end of each held ph2)")
+    outputs = [state[0] for state in states]
+    log.parameter("gain1", gain1, "integrator1_steps",
+                  f"lowest incremental gain of {len(gains)} steps of X1 between {min(outputs):+.3f} and "
+                  f"{max(outputs):+.3f} V ({20 * math.log10(gain1):.2f} dB; state_0 to state_4, X1 and "
+                  f"the OTA input at the end of ph2)")
 
-    # first integrator drift and settling
-    transient, times["integrator1_settling"] = measure_integrator1_transient(settings, folder, log)
     a1 = capacitors["cs1"] / capacitors["ci1"]
     gain_error1 = 1 - 1 / (gain1 * beta1)
     vos1 = transient["x1_drift_uv"] * 1e-6 / (a1 * gain_error1)
-    log.parameter("vos1", vos1, "integrator1_settling",
-                  f"drift of X1 {transient['x1_drift_uv']:+.3f} uV a clock over "
+    log.parameter("vos1", vos1, "integrator1_steps",
+                  f"drift of X1 {transient['x1_drift_uv']:+.4f} uV a clock over "
                   f"{transient['drift_clocks']:.0f} clocks at zero increment (x1_start_v, x1_stop_v), "
                   f"divided by a1 (1 - 1/(gain1 beta1))")
-    eps1 = max(0.0, math.exp(-transient["settle_time_s"] / transient["tau_s"]))
-    log.parameter("eps1", eps1, "integrator1_settling",
-                  f"exp(-t/tau), tau {transient['tau_s'] * 1e9:.2f} ns fitted to the step of "
-                  f"{transient['step_final_v'] - transient['step_from_v']:+.4f} V between 10% and 1% "
-                  f"(settling.dat), t {transient['settle_time_s'] * 1e9:.1f} ns from the rise of ph2 "
-                  f"(step_start_s) to the fall of ph2e (step_end_s), when the second integrator samples X1")
+
+    for index, fit in enumerate(fits):
+        log.note(f"  step_{index}: X1 {fit['from_v']:+.4f} to {fit['final_v']:+.4f} V, tau "
+                 f"{fit['tau_s'] * 1e9:.3f} ns, {(fit['end_s'] - fit['start_s']) * 1e9:.1f} ns "
+                 f"from the rise of ph2 to the fall of ph2e")
+    slowest = max(fits, key=lambda fit: fit["tau_s"] / (fit["end_s"] - fit["start_s"]))
+    settle_time = slowest["end_s"] - slowest["start_s"]
+    eps1 = max(0.0, math.exp(-settle_time / slowest["tau_s"]))
+    log.parameter("eps1", eps1, "integrator1_steps",
+                  f"exp(-t/tau) of the slower of step_0 and step_1: tau {slowest['tau_s'] * 1e9:.3f} ns "
+                  f"fitted to X1 from {slowest['from_v']:+.4f} to {slowest['final_v']:+.4f} V between 10% "
+                  f"and 1% of the step (settling.dat), t {settle_time * 1e9:.1f} ns from the rise of ph2 "
+                  f"to the fall of ph2e, when the second integrator samples X1")
 
     # comparator trip point
     comparator, times["comparator_offset"] = measure_comparator(settings, folder, log)
@@ -541,7 +549,9 @@ def extract(arguments):
 
     # second integrator
     reason = ("set ideal: the second integrator's errors reach the output shaped by the first "
-              "integrator's gain in band")
+              "integrator's gain in band, and tests/test_model.py "
+              "(test_second_integrator_errors_barely_move_sndr) finds that ten times a realistic gain "
+              "error, settling error, offset and parasitic move the model's SNDR by less than 0.5 dB")
     log.parameter("gain2", 1e12, "none", reason)
     log.parameter("eps2", 0.0, "none", reason)
     log.parameter("vos2", 0.0, "none", reason)

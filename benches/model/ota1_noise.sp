@@ -20,7 +20,7 @@ xbias vdd 0 ibias vbn vbp vbnc vbpc bias
 * sampling phase: unity gain onto Coff1, the summing node reset
 xotas vdd 0 gns ginns outps outns cmcs vbn vbp vbnc vbpc ota1
 xcms vdd 0 outps outns cmcs vbn vrefp vrefn 0 hi hi 0 sc_cmfb
-vins ginns gps dc 0
+vins ginns gps dc 0 ac 1
 rugps outps gps @RUNITY@ noisy=0
 rugns outns gns @RUNITY@ noisy=0
 coffps gps sps @COFF@
@@ -37,7 +37,7 @@ lsrvs srvs cmcs 1e12
 * integrating phase: Ci1 from the output to the summing node, Cs1 to the reference
 xotai vdd 0 gni ginni outpi outni cmci vbn vbp vbnc vbpc ota1
 xcmi vdd 0 outpi outni cmci vbn vrefp vrefn hi 0 0 hi sc_cmfb
-vini ginni gpi dc 0
+vini ginni gpi dc 0 ac 1
 coffpi spi gpi @COFF@
 coffni sni gni @COFF@
 rdcpi outpi gpi 1e12 noisy=0
@@ -72,8 +72,14 @@ echo "integrating_output_cm_v = $&cm_integrating"
 
 * output noise of each network from @FSTART@ Hz, written as spectra
 noise v(outps,outns) vins dec 40 @FSTART@ 10G
+setplot noise1
 wrdata sampling_noise.dat onoise_spectrum
+setplot noise2
+print onoise_total
 noise v(outpi,outni) vini dec 40 @FSTART@ 10G
+setplot noise3
 wrdata integrating_noise.dat onoise_spectrum
+setplot noise4
+print onoise_total
 .endc
 .end

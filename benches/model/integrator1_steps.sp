@@ -1,0 +1,93 @@
+First integrator drift, gain and settling for the model
+.include @HEADER@
+.include @NETLIST@
+
+* supply, references, bias and clock from the bench through 1 kohm
+vdd vdd 0 {vdd}
+vrefp vrefp_src 0 1.2
+rrefp vrefp_src vrefp 1k
+vrefn vrefn_src 0 0.6
+rrefn vrefn_src vrefn 1k
+ibias vdd ibias_src 10u
+ribias ibias_src ibias 1k
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 243.14n 488.28125n)
+rclk clk_src clk 1k
+
+* 16 clocks at zero increment (x = +1, y = +1), then the largest step of -0.4 V
+* with x = -1 in clock 16, then three steps of +0.3 V with x = +0.5 and y = -1
+* The input changes in ph2, while it is not sampled.
+vinp inp_src 0 pwl(0 1.2 7.7002u 1.2 7.7052u 0.6 8.1885u 0.6 8.1935u 1.05)
+rinp inp_src inp 1k
+vinn inn_src 0 pwl(0 0.6 7.7002u 0.6 7.7052u 1.2 8.1885u 1.2 8.1935u 0.75)
+rinn inn_src inn 1k
+
+* decision y = -1 from clock 17, in ph1 after ready has fallen
+* ready falls 10 ns after the clock rises, after ph2, as the comparator's precharge does
+vy y 0 pwl(0 {vdd} 8.4383u {vdd} 8.4385u 0)
+vyb yb 0 pwl(0 0 8.4383u 0 8.4385u {vdd})
+vready ready 0 pulse(0 {vdd} 308.14n 0.2n 0.2n 240n 488.28125n)
+
+xbias vdd 0 ibias vbn vbp vbnc vbpc bias
+xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
+xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator1
+
+* second integrator as the load, its decision held
+xload vdd 0 x1p x1n x2p x2n vrefp vrefn y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
+
+* tight tolerances and a short step: the drift is microvolts a clock, the OTA
+* input moves by tens of microvolts between states, and the settling tail is
+* fitted down to 1% of the step
+.options method=gear reltol=1e-6 vntol=1e-10 abstol=1e-15 klu
+.save v(x1p) v(x1n) v(xdut.g_p) v(xdut.g_n) v(ph2) v(ph2e) v(vdd)
+.tran 0.1n 9.82u 0 0.5n
+
+.control
+run
+let vd = v(x1p) - v(x1n)
+let vin = v(xdut.g_n) - v(xdut.g_p)
+let half = v(vdd)[0]/2
+
+* drift from clock 10 to clock 16 at zero increment
+let x1_start = 1e30
+let x1_stop = 1e30
+meas tran x1_start find vd at=4.927813u
+meas tran x1_stop find vd at=7.8575u
+let drift_uv = (x1_stop - x1_start)/6*1e6
+echo "x1_start_v = $&x1_start"
+echo "x1_stop_v = $&x1_stop"
+echo "drift_clocks = 6"
+echo "x1_drift_uv = $&drift_uv"
+
+* state and OTA input at the end of ph2 of clocks 15 to 19
+let k = 0
+while k < 5
+  let tk = 50n + (16 + k)*488.28125n - 5n
+  let vo = 1e30
+  let vi = 1e30
+  meas tran vo find vd at=$&tk
+  meas tran vi find vin at=$&tk
+  echo "state_$&k = $&vo $&vi"
+  let k = k + 1
+end
+
+* edges of the largest step (clock 16) and of the step to the largest state
+* (clock 19): ph2 rises, then ph2e falls as the second integrator samples
+let k = 0
+while k < 2
+  let td_rise = 8.05u + 3*488.28125n*k
+  let td_fall = td_rise + 150n
+  let step_start = 1e30
+  let step_end = 1e30
+  meas tran step_start when v(ph2)=$&half rise=1 td=$&td_rise
+  meas tran step_end when v(ph2e)=$&half fall=1 td=$&td_fall
+  let tend = step_end - 3n
+  let vstart = 1e30
+  let vfinal = 1e30
+  meas tran vstart find vd at=$&step_start
+  meas tran vfinal find vd at=$&tend
+  echo "step_$&k = $&step_start $&step_end $&vstart $&vfinal"
+  let k = k + 1
+end
+wrdata settling.dat vd
+.endc
+.end
