@@ -49,13 +49,13 @@ def main(argv=None):
         settings = model_parameters.corner_settings()
         folder = pathlib.Path(arguments.dir or settings["SIGNOFF_DIR"])
 
-        # parameters, then the model
-        parameter_file, parameters, log = model_parameters.extract(
-            argparse.Namespace(dir=str(folder), output=None, log=None))
-        model_count = model_ones(folder / "model", parameter_file)
-
         # transistor modulator through the signoff netlist
-        transistor_count, elapsed = transistor_ones(settings, folder / "model_decks" / "modulator_dc", log)
+        transistor_count, elapsed = transistor_ones(settings, folder / "model_decks" / "modulator_dc",
+                                                    model_parameters.Log())
+
+        # parameters, then the model
+        parameter_file, parameters = model_parameters.run_extraction(folder)
+        model_count = model_ones(folder / "model", parameter_file)
     except (ParameterError, ModelError, BitstreamError) as error:
         print(f"model_agreement: error: {error}", file=sys.stderr)
         return 1

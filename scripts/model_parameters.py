@@ -326,6 +326,39 @@ def integrated_variance(path):
     return float(np.sum(0.5 * (squared[1:] + squared[:-1]) * np.diff(frequency)))
 
 
+def read_parameter_file(path):
+    """The 'name = value' lines of a parameter file; every model parameter must be there."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path} is missing")
+    parameters = {}
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", text)
+        if not match:
+            raise ParameterError(f"{path}:{line_number}: expected 'name = value', found '{line}'")
+        try:
+            parameters[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ParameterError(f"{path}:{line_number}: '{match.group(2)}' is not a number") from None
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise ParameterError(f"{path}: missing {', '.join(missing)}")
+    return parameters
+
+
+def run_extraction(folder):
+    """Run this script on its own, so that a long bench reads the decks as they are when it starts them."""
+    output = pathlib.Path(folder) / "model.params"
+    command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--dir", str(folder)]
+    result = subprocess.run(command, cwd=ROOT)
+    if result.returncode != 0:
+        raise ParameterError(f"model_parameters exited with {result.returncode}")
+    return output, read_parameter_file(output)
+
+
 # Corner settings
 
 def corner_settings():

@@ -30,8 +30,7 @@ def main(argv=None):
         folder = pathlib.Path(arguments.dir or settings["SIGNOFF_DIR"])
 
         # parameters from the corner's decks
-        parameter_file, parameters, _ = model_parameters.extract(
-            argparse.Namespace(dir=str(folder), output=None, log=None))
+        parameter_file, parameters = model_parameters.run_extraction(folder)
 
         # model with a -3 dBFS tone
         model_folder = folder / "model"

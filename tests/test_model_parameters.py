@@ -150,3 +150,27 @@ def test_corner_settings_must_be_set(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(ParameterError, match="not set"):
         model_parameters.corner_settings()
+
+
+# Parameter file
+
+def write_parameters(path, skip=None, extra=""):
+    lines = [f"{name} = 1e-12" for name in model_parameters.PARAMETER_NAMES if name != skip]
+    path.write_text("# test\n\n" + "\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_parameter_file_is_read(tmp_path):
+    parameters = model_parameters.read_parameter_file(write_parameters(tmp_path / "model.params"))
+    assert set(parameters) == set(model_parameters.PARAMETER_NAMES)
+
+
+@pytest.mark.parametrize("skip, extra, message", [
+    ("voc", "", "missing voc"),
+    (None, "gain1 2000\n", "expected 'name = value'"),
+    (None, "gain1 = high\n", "not a number"),
+])
+def test_bad_parameter_file_fails(tmp_path, skip, extra, message):
+    path = write_parameters(tmp_path / "model.params", skip, extra)
+    with pytest.raises(ParameterError, match=message):
+        model_parameters.read_parameter_file(path)
