@@ -199,6 +199,8 @@ def summing_node_parasitic(capacitors, groups):
 
 def settling_time_constant(time_s, value, start_value, final_value, upper=0.1, lower=0.01):
     """Time constant of the settling tail, fitted between upper and lower fractions of the step."""
+    if not 0 < lower < upper < 1:
+        raise ParameterError(f"the fit window from {upper:g} to {lower:g} of the step is not a window")
     step = final_value - start_value
     if step == 0:
         raise ParameterError("the settling step is zero")

@@ -51,6 +51,12 @@ def test_settling_fit_reads_only_the_window_from_ten_to_one_percent():
     assert fitted == pytest.approx(tau, rel=0.05)
 
 
+def test_settling_fit_window_must_run_from_ten_to_one_percent():
+    time_s, value = settling_waveform(17e-9)
+    with pytest.raises(ParameterError, match="not a window"):
+        model_parameters.settling_time_constant(time_s, value, 0.1, 0.5, upper=0.01, lower=0.1)
+
+
 def test_settling_fit_fails_without_a_tail_below_one_percent():
     time_s, value = settling_waveform(17e-9, stop_s=60e-9)
     with pytest.raises(ParameterError, match="does not fall below"):

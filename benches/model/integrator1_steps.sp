@@ -32,7 +32,15 @@ xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
 xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator1
 
 * second integrator as the load, its decision held
-xload vdd 0 x1p x1n x2p x2n vrefp vrefn y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
+* Its references come from their own sources: with no loop around it, its
+* state runs to the rail, and the charge it then draws through the shared
+* 1 kohm moved the first integrator's references enough to read a drift of
+* -0.42 mV a clock at slow_hot.
+vrefp2 vrefp2_src 0 1.2
+rrefp2 vrefp2_src vrefp2 1k
+vrefn2 vrefn2_src 0 0.6
+rrefn2 vrefn2_src vrefn2 1k
+xload vdd 0 x1p x1n x2p x2n vrefp2 vrefn2 y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
 
 * tight tolerances and a short step: the drift is microvolts a clock, the OTA
 * input moves by tens of microvolts between states, and the settling tail is
