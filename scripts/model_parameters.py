@@ -437,7 +437,7 @@ def measure_integrator1(settings, folder, log):
     deck = write_deck(TEMPLATES / "integrator1_steps.sp", folder / "integrator1_steps",
                       {"HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"]})
     text, elapsed = run_deck(deck, log)
-    values = read_measures(text, ["x1_start_v", "x1_stop_v", "drift_clocks", "x1_drift_uv"],
+    values = read_measures(text, ["x1_start_v", "x1_middle_v", "x1_stop_v", "drift_clocks", "x1_drift_uv"],
                            "integrator1_steps")
     states = [read_vector(text, f"state_{index}", 2, "integrator1_steps") for index in range(5)]
     steps = [read_vector(text, f"step_{index}", 4, "integrator1_steps") for index in range(2)]
@@ -543,6 +543,10 @@ def extract(arguments):
                   f"{max(outputs):+.3f} V ({20 * math.log10(gain1):.2f} dB; state_0 to state_4, X1 and "
                   f"the OTA input at the end of ph2)")
 
+    half = transient["drift_clocks"] / 2
+    log.note(f"  X1 drift {(transient['x1_middle_v'] - transient['x1_start_v']) / half * 1e6:+.3f} uV a clock "
+             f"over the first {half:.0f} clocks, "
+             f"{(transient['x1_stop_v'] - transient['x1_middle_v']) / half * 1e6:+.3f} uV over the last {half:.0f}")
     a1 = capacitors["cs1"] / capacitors["ci1"]
     gain_error1 = 1 - 1 / (gain1 * beta1)
     vos1 = transient["x1_drift_uv"] * 1e-6 / (a1 * gain_error1)

@@ -31,16 +31,18 @@ xbias vdd 0 ibias vbn vbp vbnc vbpc bias
 xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
 xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator1
 
-* second integrator as the load, its decision held
-* Its references come from their own sources: with no loop around it, its
-* state runs to the rail, and the charge it then draws through the shared
-* 1 kohm moved the first integrator's references enough to read a drift of
-* -0.42 mV a clock at slow_hot.
+* second integrator as the load
+* It has its own references and a decision that alternates every clock, in
+* ph2 while its reference switches are open, so its state stays in range. With
+* the decision held its state ran to the rail, which moved X1 at the end of ph1
+* and read as a drift of -0.24 to -0.42 mV a clock at slow_hot.
 vrefp2 vrefp2_src 0 1.2
 rrefp2 vrefp2_src vrefp2 1k
 vrefn2 vrefn2_src 0 0.6
 rrefn2 vrefn2_src vrefn2 1k
-xload vdd 0 x1p x1n x2p x2n vrefp2 vrefn2 y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
+vy2 y2 0 pulse(0 {vdd} 400n 0.2n 0.2n 488.08125n 976.5625n)
+vyb2 yb2 0 pulse({vdd} 0 400n 0.2n 0.2n 488.08125n 976.5625n)
+xload vdd 0 x1p x1n x2p x2n vrefp2 vrefn2 y2 yb2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
 
 * tight tolerances and a short step: the drift is microvolts a clock, the OTA
 * input moves by tens of microvolts between states, and the settling tail is
@@ -60,7 +62,10 @@ let x1_start = 1e30
 let x1_stop = 1e30
 meas tran x1_start find vd at=4.927813u
 meas tran x1_stop find vd at=7.8575u
+let x1_middle = 1e30
+meas tran x1_middle find vd at=6.392656u
 let drift_uv = (x1_stop - x1_start)/6*1e6
+echo "x1_middle_v = $&x1_middle"
 echo "x1_start_v = $&x1_start"
 echo "x1_stop_v = $&x1_stop"
 echo "drift_clocks = 6"
