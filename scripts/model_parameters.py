@@ -420,7 +420,8 @@ def measure_capacitors(settings, subcircuits, folder, log):
             parallel = wiring_between(wiring, nets)
             capacitors[name] = drawn + parallel
             log.parameter(name, capacitors[name], "capacitor_units",
-                          f"{len(sizes_found)} units of {cell} between {nets[0]} and {nets[1]} "
+                          f"{len(sizes_found)} unit{'s' if len(sizes_found) != 1 else ''} of {cell} between "
+                          f"{nets[0]} and {nets[1]} "
                           f"({drawn * 1e15:.1f} fF) plus {parallel * 1e15:.1f} fF of wiring "
                           f"in parallel, from the netlist")
         parasitic = summing_node_parasitic(wiring, groups)

@@ -5,6 +5,8 @@ import argparse
 import pathlib
 import sys
 
+import numpy as np
+
 import model_parameters
 from loop_model import ModelError, compile_model, simulate
 from model_parameters import ParameterError
@@ -45,7 +47,7 @@ def main(argv=None):
 
     for name, value in parameters.items():
         print(f"info: parameter {name} {value:.6g}")
-    print(f"info: tone {TONE_CYCLES * SAMPLE_RATE_HZ / CLOCKS:g} Hz, {sum(bits)} ones of {CLOCKS}")
+    print(f"info: tone {TONE_CYCLES * SAMPLE_RATE_HZ / CLOCKS:g} Hz, {int(np.count_nonzero(bits))} ones of {CLOCKS}")
     print(f"sndr_db = {figure:.3f}")
     return 0
 
