@@ -32,7 +32,7 @@ def run(command, folder, name):
     except subprocess.TimeoutExpired:
         raise ModelError(f"{name} ran over {MODEL_TIMEOUT_S} s") from None
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    # vvp can exit 0 after $fatal, so its messages are checked too
+    # fail on a fatal or error message as well as on the exit status
     text = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in text.upper() or "error" in text.lower():
         raise ModelError(f"{name} failed (exit {result.returncode}): {text.strip()[-400:]}")
