@@ -68,7 +68,6 @@ class Log:
 
     def __init__(self):
         self.lines = []
-        self.sources = {}
 
     def note(self, text):
         print(text, flush=True)
@@ -77,7 +76,6 @@ class Log:
     def parameter(self, name, value, deck, measure):
         # Only the bench's own figures may be printed as 'name = number', so
         # the parameters go to the terminal as info lines.
-        self.sources[name] = (value, deck, measure)
         print(f"info: {name} {value:.6g} from {deck}", flush=True)
         self.lines.append(f"{name} = {value:.6g}    deck {deck}; {measure}")
 
