@@ -48,7 +48,7 @@ xload vdd 0 x1p x1n x2p x2n vrefp2 vrefn2 y2 yb2 ph1 ph1b ph1e ph1eb ph2 ph2b ph
 * input moves by tens of microvolts between states, and the settling tail is
 * fitted down to 1% of the step
 * At slow_hot reltol=1e-6 gave the same drift within 0.1 uV a clock, the same
-* gain within 0.01 dB and the same tau within 0.1%, in twice the time.
+* gain within 0.01 dB and the same tau within 0.2%, in about twice the time.
 .options method=gear reltol=1e-5 vntol=1e-10 abstol=1e-15 klu
 .save v(x1p) v(x1n) v(xdut.g_p) v(xdut.g_n) v(ph2) v(ph2e) v(vdd)
 .tran 0.1n 9.82u 0 0.5n
