@@ -567,3 +567,44 @@ Wiring against the removed estimates
   integrator1.area_um2 = 109111 and integrator1.wiring_fF = 6809, the sum of
   every extracted wiring capacitor, the array's plate-to-plate share
   included.
+
+Offset under mismatch on the extraction
+  The 20 fixed-seed samples of ``integrator1_offset`` at slow_cold read
+  -1.48 to +0.75 mV on the extraction (sample 18 outside the 1 mV row, whole
+  ``make test`` of 2026-12-26), against -0.041 to +0.031 mV on the schematic
+  and 0.013 mV on the extraction without mismatch. Scratch runs of sample 18's
+  deck located it. With the capacitors' mismatch held at zero it read
+  -1.485 mV, with the transistors' held at zero 0.014 mV, and with every
+  parasitic capacitor of the extraction taken out 0.041 mV, so the wiring
+  turns ordinary transistor mismatch into offset. Taking out the wiring of the
+  CMFB's refresh-capacitor plates alone gave -0.055 mV, and taking out only
+  their coupling to ph1e (6.7 fF to each bottom plate charged to VREFN) gave
+  -0.135 mV. The fall of ph1e, which opens the unity-gain switches, pulled
+  about 22 fC out of cmfb through those plates while they were still joined
+  to it, so the sinks' current stepped after the offset had been stored and
+  the sinks' mismatch appeared as offset. An injected 5 mV input offset of
+  the OTA, by contrast, left only 0.051 mV on the extraction and 0.006 mV on
+  the schematic.
+
+  The refresh capacitors' bottom plates (bpp, bpn, bnp, bnn of sc_cmfb) now
+  run on their own tracks between shields like cmfb, and their largest
+  coupling to a clock is 0.9 fF (to ph1, on the plate's own phase). The block
+  grew to 308.9 um x 362.7 um. ``signoff sim signoff/adc.toml
+  integrator1_offset --corner slow_cold --samples 20`` on the new extraction
+  read -0.368 to +0.625 mV over the 20 samples (2026-12-26), inside the 1 mV
+  row. The draws are not the same transistors as before, since the new
+  extraction lists its devices in another order. The spread is still about
+  ten times the schematic's, so the 0.3 mV stretch row is not met. Taking out
+  the wiring of the unity-gain switches' inner nets had moved sample 18 from
+  -1.48 to -0.59 mV, which points at those nets for a next step.
+
+Model fault
+  A planted slip for the model's SNDR row has to move a noise term by about
+  6 dB, since the row is set by in-band noise and the loop's second-order
+  shaping hides gain and settling errors. Two slips of ota1 tried with
+  ``signoff sim signoff/adc.toml model_sndr --corner slow_hot`` in scratch
+  copies left the row met: input pair with 5 um channels (79.2 dB) and PMOS
+  cascodes biased from vbp (81.5 dB). The planted fault puts the NMOS
+  cascodes on vbn. ota1 then cannot hold its output common mode (1.53 V in
+  the unity-gain noise network at slow_hot), and the model's parameter decks
+  refuse to give it parameters, so the row fails with no figure.
