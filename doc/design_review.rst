@@ -151,10 +151,15 @@ Layout and model review
    * - The model mixed units, put input-referred noise on the state and used
        the gain error as the pole.
      - serious
-     - The model is to be written in volts with b·Vref·y, noise and offsets
-       entering as a1·(u + vos + v), and λ and g kept apart.
-     - Model tests and the ``model_agreement`` row.
-     - Not built yet; the model and its rows stand in ``signoff/pending``.
+     - ``model/modulator_model.sv`` works in volts with b·Vref·y, noise and
+       offsets enter as a1·(u + vos + v), the pole is
+       λ = 1 − (Cs + Cp)/(Ci·A) and the gain error g is kept apart.
+     - Model tests (ones-density at x = −0.6, 0, +0.6, increment variance
+       a1²σ², decay by λ1 a clock) and the ``model_agreement`` row.
+     - The model tests pass in ``make test``. ``signoff sim signoff/adc.toml
+       model_agreement --corner typical`` read a count difference of 0 (154
+       ones on the model and on the transistors, 2026-12-26, on the layout
+       before the CMFB plates were shielded). Met.
    * - Charge coupled onto the floating gate nets by clock and boost wires
        gives a systematic offset of about 1 mV per fC of p/n difference.
      - serious
@@ -168,8 +173,11 @@ Layout and model review
        at slow_cold on the extraction, within +-0.3 mV.
      - 0.013 mV at slow_cold on the extraction (``make test`` on a clean clone of 6847971, 2026-12-26). The first two
        layouts read 2.76 and 6.80 mV (design notes). Met. The 20 mismatch
-       samples on the extraction read -1.48 to +0.75 mV against the
-       specification's 1 mV, a miss that stands in ``signoff/pending``.
+       samples on that extraction read -1.48 to +0.75 mV, because ph1e
+       coupled 6.7 fF onto each CMFB refresh plate charged to VREFN. With
+       those plates shielded, ``signoff sim signoff/adc.toml
+       integrator1_offset --corner slow_cold --samples 20`` read -0.37 to
+       +0.63 mV (2026-12-26). Met.
    * - Probed inner nets are renamed or lost in the flat extraction, and an
        unresolved probe voids a run under a layout fault.
      - serious
@@ -186,11 +194,21 @@ Layout and model review
    * - Model parameters had no producing deck, and ε1 read at the end of φ2
        lies below the solver tolerance.
      - moderate
-     - A comparator trip-point deck now exists (``comparator_offset``); the
-       model benches and the fitted ε1 are to follow with the model.
-     - ``comparator_offset`` (20 samples at slow_cold); the model benches.
+     - ``scripts/model_parameters.py`` runs a deck for every parameter at
+       the row's corner and logs each with its deck: the first integrator's
+       gain, drift and settling from one transient at reltol 1e-5, ε1 from a
+       time constant fitted between 10% and 1% of the step and clamped at
+       zero, the comparator's trip point from ``comparator_offset``, the OTA
+       noise from ``.noise`` in both phase networks. Integrator2's terms are
+       set ideal, with the reason in the log.
+     - ``comparator_offset`` (20 samples at slow_cold); ``model_sndr`` and
+       ``model_agreement``; the model test of integrator2's terms.
      - -20.6 to +15.3 mV over the 20 samples at slow_cold against +-50 mV
-       (``make test`` on a clean clone of 6847971, 2026-12-26). Met. The model benches are not built.
+       (``make test`` on a clean clone of 6847971, 2026-12-26). Met.
+       ``signoff sim signoff/adc.toml model_sndr --corner slow_hot`` read
+       80.3 dB, with ε1 = 1.9e-9 from a 11.8 ns time constant (2026-12-26).
+       Ten times worse integrator2 terms move the model's SNDR by +0.38 dB
+       over 32 seeds (``tests/test_model.py``).
    * - CI time near 30 minutes once the first integrator is extracted.
      - moderate
      - The extracted run is timed on a clean clone and recorded in the
@@ -200,6 +218,43 @@ Layout and model review
        ``make test`` on a clean clone of 6847971 (2026-12-26), over the
        30 minutes aimed at. Most of it is the twelve ``modulator_dc`` runs at
        a 1 ns step on the extraction, 16 to 20 minutes each. Not met.
+
+Findings while building the model and the decimator
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - The second integrator's pole left out Cd2, which shares its summing
+       node with Cs2 while it integrates.
+     - minor
+     - λ2 = 1 − (Cs2 + Cd2 + Cp2)/(Ci2·A2) in the model.
+     - The model test of integrator2's terms.
+     - +0.38 dB for ten times worse terms over 32 seeds, inside 0.5 dB
+       (``tests/test_model.py`` in ``make test``). Met.
+   * - The second integrator's reference switching reaches Coff1 through
+       Cs2 before the unity-gain switch opens, moving X1 by about
+       ±0.34 mV a clock with the decision (±1 mV at the input).
+     - minor
+     - None. Both integrators share y in the loop, so it acts as a small
+       reference-level error. The model leaves it out.
+     - ``model_agreement`` at typical and at slow_cold.
+     - A count difference of 0 at typical (``signoff sim`` of
+       2026-12-26). The slow_cold figure is in the README table.
+   * - The flow's 1 ns clock uncertainty also applied to hold, and the tree
+       builder stopped at its buffer limit (RSZ-0060).
+     - minor
+     - The uncertainty is set for setup only.
+     - ``decimator_flow``.
+     - No violations, setup slack 369.8 ns, hold slack 0.26 ns at the worse
+       corner (``signoff sim signoff/adc.toml decimator_flow``,
+       2026-12-26). Met.
 
 Cases that held
 ---------------
