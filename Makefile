@@ -15,7 +15,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CIRCUITS := $(wildcard circuits/*.spice)
 
-.PHONY: all setup build loop layout layout-png demo test pytest signoff pending results crossings clean
+.PHONY: all setup build loop layout layout-png demo test pytest signoff pending results crossings datasheet-figures clean
 
 all: build
 
@@ -75,7 +75,8 @@ pending:
 results:
 	$(PYTHON) scripts/results_table.py --table $(BUILD)/signoff/adc/spec/table.md --readme README.md \
 	  --config signoff/adc.limits.toml --config signoff/adc.toml \
-	  --extracted modulator_dc,modulator_startup,integrator1_settling,integrator1_gain,integrator1_offset
+	  --extracted modulator_dc,modulator_startup,integrator1_settling,integrator1_gain,integrator1_offset \
+	  --model model_sndr,model_agreement --logic decimator,decimator_flow --datasheet doc/datasheet.rst
 
 # shortest bench of each block at the crossings of the ranges, outside make test
 # The report is written even when a row fails, and the run's exit status is kept.
@@ -84,6 +85,18 @@ crossings: layout
 	$(SIGNOFF) run -j $(JOBS) $(CROSSINGS) --only spec || status=$$?; \
 	$(PYTHON) scripts/crossings_report.py --config $(CROSSINGS) --run $(BUILD)/signoff/crossings --output doc/crossings.rst; \
 	exit $$status
+
+# datasheet curves and tables from the model at slow_hot and typical, outside make test
+FIGURES := $(BUILD)/datasheet
+datasheet-figures: setup layout
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner slow_hot --out $(FIGURES)/slow_hot
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner typical --out $(FIGURES)/typical
+	$(SIGNOFF) sim $(CONFIG) integrator1_settling --corner slow_hot --out $(FIGURES)/settling
+	$(PYTHON) scripts/datasheet_figures.py --work $(FIGURES)/model --doc doc \
+	  --params slow_hot=$(FIGURES)/slow_hot/spec/model_sndr/slow_hot/model.params \
+	  --params typical=$(FIGURES)/typical/spec/model_sndr/typical/model.params \
+	  --values $(BUILD)/signoff/adc/spec/values.csv \
+	  --settling $(FIGURES)/settling/spec/integrator1_settling/slow_hot/settling.dat
 
 clean:
 	rm -rf $(BUILD)

@@ -53,5 +53,8 @@ meas tran tlast when err=$&tol cross=LAST from=$&t2r to=$&tend
 let settle_ns = (tlast - t2r)*1e9
 echo "x1_step_v = $&step"
 echo "settle_ns = $&settle_ns"
+
+* keep the waveform for the datasheet's plot
+wrdata settling.dat vd v(ph2)
 .endc
 .end
