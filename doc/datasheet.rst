@@ -1,0 +1,204 @@
+petite-telemetry-adc datasheet
+==============================
+
+petite-telemetry-adc is a second-order switched-capacitor delta-sigma ADC on
+SKY130 for on-die voltage and current telemetry in a power-management island.
+A fully differential modulator samples at 2.048 MHz and sends one bit a clock
+to a sinc3 decimator, which gives 16-bit words at 64 kS/s. The band of
+interest is 8 kHz (OSR 128), and the converter is specified for 12 effective
+bits over it. Both integrators store their OTA offset on a capacitor equal to
+the sampling capacitor while they sample, and subtract it while they
+integrate, so the first integrator keeps its accuracy at 1.62 V, slow and
+cold, under mismatch.
+
+.. code-block:: text
+
+    inp/inn ─►[ integrator1 ]──X1──►[ integrator2 ]──X2──►[ comparator ]──► bit_out ─►[ decimator ]─► word[15:0]
+    1 kΩ      Cs1 Coff1 Ci1  ▲      Cs2 Cd2 Coff2 Ci2 ▲    StrongARM + SR │ ready      sinc3 ÷32, 64 kS/s
+              ota1, SC CMFB  │      ota2, SC CMFB     │                  │
+                             └──── reference_dac (VREFP/VREFN, selected by y) ◄┘
+    clk ─► clock_generator: ph1 ph1e ph2 ph2e and complements      ibias 10 µA ─► bias
+
+The modulator is a transistor-level block (``circuits/modulator.spice`` and
+the cells it instantiates) built from ``nfet_01v8``, ``pfet_01v8`` and
+``cap_mim_m3_1`` only. The first integrator is drawn (``layout/integrator1.py``)
+and every figure that involves it comes from its extraction. The decimator is
+synthesisable SystemVerilog (``rtl/decimator.sv``).
+
+Operation
+---------
+
+You drive ``clk`` with a 2.048 MHz square wave. ``ph1`` follows the clock
+high and ``ph2`` the clock low, with a non-overlap gap between them and early
+phases that open the top-plate switches first. In ``ph1`` the first
+integrator samples the input on Cs1 while ota1 sits in unity gain and stores
+its offset on Coff1. In ``ph2`` the bottom plates of Cs1 move to VREFP or
+VREFN as the last decision selects, and the charge goes to Ci1. The second
+integrator samples X1 and integrates in the opposite phases. The comparator
+strobes on the fall of ``ph1``, and the decision appears on ``bit_out``.
+
+The loop coefficients are a1 = b1 = 1/3, a2 = 1/3 and b2 = 1/9 (Ci1 = 3·Cs1,
+Ci2 = 3·Cs2, Cd2 = Cs2/3). This gives a noise transfer function of
+(1 − z⁻¹)² and keeps both integrator states within 0.5 V differential for DC
+inputs up to 0.9 of full scale and for a −3 dBFS tone.
+
+The ones density of ``bit_out`` is (1 + x)/2, where x is the differential
+input as a fraction of full scale (±0.6 V). The decimator turns it into the
+unsigned code 16384·(1 + x).
+
+Ports
+-----
+
+Modulator (``circuits/modulator.spice``):
+
+============ ========= =====================================================
+Port         Direction Description
+============ ========= =====================================================
+vdd          supply    1.62 to 1.98 V
+vss          supply    ground
+inp, inn     input     differential input, 0.9 V common mode, ±0.6 V full
+                       scale, each from a source of up to 1 kΩ
+vrefp        input     1.2 V reference, through up to 1 kΩ
+vrefn        input     0.6 V reference, through up to 1 kΩ
+ibias        input     10 µA bias current into the pin, through up to 1 kΩ
+clk          input     2.048 MHz clock, full swing, through up to 1 kΩ
+bit_out      output    modulator decision, 1 for y = +1, valid after the
+                       fall of clk
+============ ========= =====================================================
+
+Decimator (``rtl/decimator.sv``):
+
+============ ========= ===== ================================================
+Port         Direction Width Description
+============ ========= ===== ================================================
+clk          input     1     modulator clock, 2.048 MHz
+rst_n        input     1     synchronous reset, active low
+bit_in       input     1     modulator decision (``bit_out``)
+word         output    16    filter output, unsigned, held until the next word
+word_valid   output    1     asserted for one clock when a new word is on word
+============ ========= ===== ================================================
+
+Operating conditions
+--------------------
+
+=================================== ================= =======================
+Quantity                            Range             Note
+=================================== ================= =======================
+supply vdd                          1.62 to 1.98 V
+junction temperature                0 to 110 C
+clock                               2.048 MHz         duty cycle 50 ± 6%
+references                          1.2 V and 0.6 V   difference sets full
+                                                      scale
+input common mode                   0.9 V
+bias current                        10 µA
+=================================== ================= =======================
+
+The references may be applied before the supply. The VREFP switches sit in an
+n-well tied to VREFP, so no p+ diffusion on VREFP is forward-biased while vdd
+is low, and the island is not powered through the reference pin. With vdd
+below 0.4 V the modulator draws at most 1 µA from VREFP. Do not apply the
+input before the supply beyond the references' range (0.6 to 1.2 V), since
+the input switches are nfets whose body is vss.
+
+Timing
+------
+
+The comparator decides within 10 ns of the fall of ``ph1`` at 1 mV of input,
+and the first integrator then has the rest of ``ph2`` to settle, so a late
+decision only shortens its settling time. The reference switches close on
+``ph2`` and the comparator's ready signal, so VREFP and VREFN are never shorted
+while the latch flips.
+
+After the supply reaches its level, both integrators reach their common mode
+within a few clocks (the start-up row allows 32). The decimator's sinc3
+response spans 94 input clocks, so the first word that you use should be the
+fourth after reset or after the modulator has started.
+
+Results
+-------
+
+The table is written by ``make results`` (``scripts/results_table.py``) from
+the report of a whole ``signoff run signoff/adc.toml``. The model rows run
+the real-number model with parameters that the same bench takes from block
+simulations at the row's corner, with the first integrator extracted.
+
+.. results: generated by scripts/results_table.py, do not edit by hand
+
+.. end of results
+
+Error budget
+------------
+
+The in-band noise at −3 dBFS splits into the kT/C noise of sampling
+(4kT/Cs1) and of offset storage (2kT/Coff1), the noise of ota1, and
+quantisation with the loop's own errors. The table below takes each term from
+the model's parameters at slow, 1.62 V, 110 C, where the SNDR row is judged,
+divided by the oversampling ratio, and the quantisation share from the same
+model run with its noise terms set to zero. The OTA term is an estimate from
+``.noise`` of ota1 in its sampling and its integrating network, because
+ngspice has no periodic noise analysis. The terms are not exactly additive:
+the noise dithers the quantiser, so the model with every term in reads a
+little less noise than their sum.
+
+.. include:: datasheet_figures.rst
+
+The OTA estimate is the largest term, about four times the 1.4e-10 V² that the
+plan set aside for it, so the converter meets the 74 dB row with about 6 dB to
+spare and sits at the 80 dB stretch row.
+
+Curves
+------
+
+The curves are made by ``make datasheet-figures``
+(``scripts/datasheet_figures.py``), outside CI, from the model with the
+parameters that ``model_sndr`` measures at slow, 1.62 V, 110 C and at
+typical, and from the whole sign-off run's ``values.csv``.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at slow, 1.62 V, 110 C, −3 dBFS at
+   968.75 Hz, 65536 clocks. The dashed line is the 8 kHz band edge.
+
+.. figure:: sndr_sweep.png
+
+   SNDR in 8 kHz against the amplitude of the input tone.
+
+.. figure:: ones_density.png
+
+   Ones-density error against the DC input, from the model at slow, 1.62 V,
+   110 C and from the transistors with the first integrator extracted.
+
+.. figure:: settling.png
+
+   Output of the extracted first integrator during its largest integrating
+   step, at slow, 1.62 V, 110 C, its worst corner.
+
+.. figure:: integrator1_layout.png
+
+   Layout of the first integrator, 308.9 µm × 362.7 µm.
+
+Decimator
+---------
+
+The sinc3 filter has a 94-tap impulse response and decimates by 32. Its droop
+at 8 kHz is 0.673 dB by formula, and the decimator bench measures it from the
+RTL's own impulse response. The filter's zeros at multiples of 64 kHz remove
+the modulator's shaped noise that would alias into the band. Reset is
+synchronous, and both outputs are 0 one clock after ``rst_n`` falls.
+
+The stock OpenROAD flow for sky130hd closes the decimator at the slow and the
+fast corner with a 5% derate (``flow/run.sh``). The clock period of 488 ns
+leaves hundreds of nanoseconds of setup slack.
+
+Limitations
+-----------
+
+The residual input offset of the first integrator meets the 1 mV row in every
+one of the 20 mismatch samples at slow, 1.62 V, 0 C on the extraction, but
+not the 0.3 mV stretch row. You should calibrate the offset out at start-up
+where you need better than 1 mV. The settling row of the drawn first
+integrator on its own (``signoff/integrator1.toml``) is still open, because
+its bench also simulates the bias, the clock generator and the second
+integrator, which are not drawn. The noise of the first OTA in the error
+budget is an estimate from ``.noise``, since ngspice has no periodic noise
+analysis.
