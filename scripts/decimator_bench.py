@@ -12,6 +12,8 @@ import tempfile
 
 import numpy as np
 
+import sndr
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "decimator.sv"
 TESTBENCH = ROOT / "benches" / "decimator_tb.sv"
@@ -61,20 +63,13 @@ def read_path(path):
 
 
 def read_bits(path, expected=None):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    bits = []
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.strip()
-        if text not in ("0", "1"):
-            raise BenchError(f"{path}:{line_number}: expected 0 or 1, found '{text}'")
-        bits.append(int(text))
-    if not bits:
-        raise BenchError(f"{path} is empty")
+    try:
+        bits = sndr.read_bits(path)
+    except sndr.SndrError as error:
+        raise BenchError(str(error)) from None
     if expected is not None and len(bits) != expected:
         raise BenchError(f"{path} holds {len(bits)} bits, expected {expected}")
-    return np.array(bits)
+    return bits
 
 
 def read_words(path):

@@ -3,7 +3,7 @@
 import pathlib
 import subprocess
 
-import numpy as np
+import sndr
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "modulator_model.sv"
@@ -49,15 +49,10 @@ def simulate(binary, parameters, bits_path, clocks, stimulus, seed=1):
 
 def read_bits(path, clocks):
     """One decision a line, 1 or 0; exactly the clocks asked for."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    bits = []
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
-        token = line.strip()
-        if token not in ("0", "1"):
-            raise ModelError(f"{path}:{line_number}: expected 0 or 1, found '{token}'")
-        bits.append(int(token))
+    try:
+        bits = sndr.read_bits(path)
+    except sndr.SndrError as error:
+        raise ModelError(str(error)) from None
     if len(bits) != clocks:
         raise ModelError(f"{path} holds {len(bits)} decisions, expected {clocks}")
-    return np.array(bits, dtype=np.int8)
+    return bits
