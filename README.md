@@ -1,6 +1,6 @@
 # petite-telemetry-adc
 
-petite-telemetry-adc is a second-order switched-capacitor delta-sigma modulator on SKY130 for on-die voltage and current telemetry in a processor's power-management island. It is specified for 12 effective bits over an 8 kHz band at 2.048 MHz (OSR 128), from a 1.62 to 1.98 V supply over 0 to 110 C. Full scale is ±0.6 V differential around a 0.9 V common mode, set by 1.2 V and 0.6 V references. Both integrators store their OTA offset on a capacitor equal to the sampling capacitor during sampling and subtract it during integration, so that the first integrator still works at 1.62 V, slow and cold, under mismatch. Its SNDR is judged on the real-number model, which is not built yet.
+petite-telemetry-adc is a second-order switched-capacitor delta-sigma modulator on SKY130 for on-die voltage and current telemetry in a processor's power-management island. It is specified for 12 effective bits over an 8 kHz band at 2.048 MHz (OSR 128), from a 1.62 to 1.98 V supply over 0 to 110 C. Full scale is ±0.6 V differential around a 0.9 V common mode, set by 1.2 V and 0.6 V references. Both integrators store their OTA offset on a capacitor equal to the sampling capacitor during sampling and subtract it during integration, so that the first integrator still works at 1.62 V, slow and cold, under mismatch. Its SNDR is judged on a real-number SystemVerilog model whose parameters come from block simulations at the same corner, and a sinc3 decimator turns the bitstream into 16-bit words at 64 kS/s.
 
 ```
  inp/inn ─►[ integrator1 ]──X1──►[ integrator2 ]──X2──►[ comparator ]──► bit_out
@@ -57,7 +57,7 @@ All figures below come from the whole `signoff run signoff/adc.toml` inside `mak
 
 <!-- end of results -->
 
-The table is written by `make results` (`scripts/results_table.py`) from the report of a whole `signoff run`. The Netlist column says whether the bench simulated the extracted first integrator, as every bench that contains it does, or schematics alone. The signoff command words each status "on the schematic" in this configuration even for those benches, while its notes for the same runs list integrator1 among the extracted cells (it is not among the cells "simulated from the SPICE netlist"). Rows marked not measured belong to parts not built yet: the real-number model, the decimator and its flow. These, the model and logic faults and the residual offset under mismatch on the extraction stand in `signoff/pending` with their reasons.
+The table is written by `make results` (`scripts/results_table.py`) from the report of a whole `signoff run`. The Netlist column says what each figure was simulated on: the extracted first integrator, as every bench that contains it does, schematics alone, the real-number model with parameters measured at the row's corner on the extracted first integrator, or the RTL and its flow. The signoff command words each status "on the schematic" in this configuration even for those benches, while its notes for the same runs list integrator1 among the extracted cells. The open items, with their reasons, stand in `signoff/pending`, which `make test` prints.
 
 ## Use
 
@@ -89,12 +89,41 @@ CI runs `bash .ci/run`, which installs the apt packages and runs
 
 `make layout-png` redraws the picture from the GDS.
 
+## Model
+
+`model/modulator_model.sv` steps the loop once a clock in real numbers, in differential volts, with the errors that the transistors show:
+
+```
+X1[n+1] = lambda1*X1[n] + g1*(a1*(u[n] + vos1 + v1[n]) - b1*vref*y[n])
+X2[n+1] = lambda2*X2[n] + g2*(a2*(X1[n+1] + vos2 + v2[n]) - b2*vref*y[n])
+y[n+1]  = sgn(X2[n+1] + voc)
+```
+
+Here a1 = b1 = cs1/ci1, a2 = cs2/ci2 and b2 = cd2/ci2. The pole is lambda = 1 - (cs + cp)/(ci*gain), with Cd2 counted beside Cs2 in the second integrator, and the gain error is g = (1 - 1/(gain*beta))*(1 - eps). v1 and v2 are seeded Gaussian noise of variance 4kT/cs + 2kT/coff plus the OTA's noise, which is an estimate from `.noise`. Icarus runs it (`iverilog -g2012`), 65536 clocks in under a second. The plusargs are `+params=FILE +out=BITS`, with `+dc=X` or `+amplitude_dbfs=A +cycles=K`, and `+clocks`, `+seed`, `+states` and `+hold_y` for the tests.
+
+The two command benches `model_sndr` and `model_agreement` (`scripts/model_sndr.py`, `scripts/model_agreement.py`) measure the parameters at the row's corner with `scripts/model_parameters.py`, which runs the decks in `benches/model/` on the signed-off cells with integrator1 extracted and logs each parameter with the deck that made it. Integrator2's errors are set ideal there, and a model test shows that ten times worse values of its gain, settling, offset and pole move the SNDR by less than 0.5 dB. `scripts/sndr.py` computes the SNDR in 8 kHz from a bitstream with numpy and scipy.
+
+## Decimator
+
+`rtl/decimator.sv` is a sinc3 CIC filter that decimates by 32, so at 2.048 MHz it gives one word every 32 clocks (64 kS/s). Every register is 16 bits wide and wraps, and the word is the unsigned code 16384 (1 + x). Reset is synchronous and active low.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | modulator clock, 2.048 MHz |
+| rst_n | input | 1 | synchronous reset, active low |
+| bit_in | input | 1 | modulator decision, 1 for y = +1 |
+| word | output | 16 | filter output, unsigned, held until the next word |
+| word_valid | output | 1 | asserted for one clock when a new word is on word |
+
+The `decimator` bench (`scripts/decimator_bench.py`) runs the testbench `benches/decimator_tb.sv` in Icarus on the model's bitstream, all zeros, all ones, alternating bits and a reset in mid-frame, and compares every word with a direct convolution of the bits with the 94-tap sinc3 kernel. It counts unknown output bits after reset, and takes the droop at 8 kHz from the RTL's impulse response. `flow/run.sh` runs the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5% derate, and the `decimator_flow` bench reads its violations and worst slacks.
+
 ## Sign-off
 
 The project needs the `signoff` command, with ngspice 45 and SKY130 under `$PDK_ROOT`. The limits are the specification's, in `signoff/adc.limits.toml`, included by `signoff/adc.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, with its reason.
 
 ## Documents
 
+- `doc/datasheet.rst`: the user guide, with ports, operating conditions, results, the error budget and the curves.
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix, including the layout's.
 - `doc/crossings.rst`: the shortest bench of each block at the crossings of the supply, temperature and passive ranges, written by `make crossings` (`crossings/crossings.toml`, run outside CI).
