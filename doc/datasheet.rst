@@ -152,7 +152,11 @@ Curves
 The curves are made by ``make datasheet-figures``
 (``scripts/datasheet_figures.py``), outside CI, from the model with the
 parameters that ``model_sndr`` measures at slow, 1.62 V, 110 C and at
-typical, and from the whole sign-off run's ``values.csv``.
+typical, and from a whole sign-off run's ``values.csv``. The curves below
+were made on 2026-12-27 from the extraction of a layout whose CMFB refresh
+plates were shielded (the offset attempt in ``doc/design_notes.rst``), which
+was later taken back. The transistor points come from ``make test`` on a
+clean clone of 5a523d8 (2026-12-26), whose layout is the current one.
 
 .. figure:: model_spectrum.png
 
@@ -175,7 +179,7 @@ typical, and from the whole sign-off run's ``values.csv``.
 
 .. figure:: integrator1_layout.png
 
-   Layout of the first integrator, 308.9 µm × 362.7 µm.
+   Layout of the first integrator, 304.9 µm × 357.9 µm.
 
 Decimator
 ---------
@@ -193,10 +197,11 @@ leaves hundreds of nanoseconds of setup slack.
 Limitations
 -----------
 
-The residual input offset of the first integrator meets the 1 mV row in every
-one of the 20 mismatch samples at slow, 1.62 V, 0 C on the extraction, but
-not the 0.3 mV stretch row. You should calibrate the offset out at start-up
-where you need better than 1 mV. The settling row of the drawn first
+The residual input offset of the first integrator reads -1.48 to +0.75 mV
+over the 20 mismatch samples at slow, 1.62 V, 0 C on the extraction, so one
+sample misses the 1 mV row. The cause is a clock coupling onto the common-mode
+feedback, described in ``doc/design_notes.rst``. You should calibrate the
+offset out at start-up where you need 1 mV or better. The settling row of the drawn first
 integrator on its own (``signoff/integrator1.toml``) is still open, because
 its bench also simulates the bias, the clock generator and the second
 integrator, which are not drawn. The noise of the first OTA in the error

@@ -586,17 +586,25 @@ Offset under mismatch on the extraction
   the OTA, by contrast, left only 0.051 mV on the extraction and 0.006 mV on
   the schematic.
 
-  The refresh capacitors' bottom plates (bpp, bpn, bnp, bnn of sc_cmfb) now
-  run on their own tracks between shields like cmfb, and their largest
-  coupling to a clock is 0.9 fF (to ph1, on the plate's own phase). The block
-  grew to 308.9 um x 362.7 um. ``signoff sim signoff/adc.toml
-  integrator1_offset --corner slow_cold --samples 20`` on the new extraction
-  read -0.368 to +0.625 mV over the 20 samples (2026-12-26), inside the 1 mV
-  row. The draws are not the same transistors as before, since the new
-  extraction lists its devices in another order. The spread is still about
-  ten times the schematic's, so the 0.3 mV stretch row is not met. Taking out
-  the wiring of the unity-gain switches' inner nets had moved sample 18 from
-  -1.48 to -0.59 mV, which points at those nets for a next step.
+  Attempt 1 ran the refresh capacitors' bottom plates (bpp, bpn, bnp, bnn
+  of sc_cmfb) on their own tracks between shields like cmfb, which left
+  0.9 fF as their largest coupling to a clock. ``signoff sim
+  signoff/adc.toml integrator1_offset --corner slow_cold --samples 20`` on
+  that extraction read -0.368 to +0.625 mV over the 20 samples
+  (2026-12-26), inside the 1 mV row, with the nominal sample at 0.029 mV.
+  The draws are not the same transistors as before, since that extraction
+  listed its devices in another order. In the whole ``bash .ci/run`` on a
+  clean clone of 890c857 that followed, however, the first integrator's
+  output common mode at the end of ph2 sat 12 to 23 mV higher than before
+  (0.923 V at slow_cold, 0.920 V at slow_hot, 0.923 V at typical), outside
+  the 20 mV that ``modulator_startup`` counts as running, so the start-up row
+  read 48 clocks at three corners. The ph1e kick had been holding the common
+  mode down. The layout was taken back to the unshielded plates, and the
+  offset row stands in ``signoff/pending`` with one of three attempts made.
+  A next attempt has to shield the plates and set the CMFB's level by design,
+  for example by balancing the charge that its own switches inject, before
+  the offset samples are rerun. Taking out the wiring of the unity-gain
+  switches' inner nets had also moved sample 18 from -1.48 to -0.59 mV.
 
 Model fault
   A planted slip for the model's SNDR row has to move a noise term by about
@@ -604,7 +612,8 @@ Model fault
   shaping hides gain and settling errors. Two slips of ota1 tried with
   ``signoff sim signoff/adc.toml model_sndr --corner slow_hot`` in scratch
   copies left the row met: input pair with 5 um channels (79.2 dB) and PMOS
-  cascodes biased from vbp (81.5 dB). The planted fault puts the NMOS
+  cascodes biased from vbp (81.5 dB). A tail of one bias unit (W = 8 um)
+  stopped the integrator stepping, and the decks refused it. The planted fault puts the NMOS
   cascodes on vbn. ota1 then cannot hold its output common mode (1.53 V in
   the unity-gain noise network at slow_hot), and the model's parameter decks
   refuse to give it parameters, so the row fails with no figure.

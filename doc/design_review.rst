@@ -174,10 +174,12 @@ Layout and model review
      - 0.013 mV at slow_cold on the extraction (``make test`` on a clean clone of 6847971, 2026-12-26). The first two
        layouts read 2.76 and 6.80 mV (design notes). Met. The 20 mismatch
        samples on that extraction read -1.48 to +0.75 mV, because ph1e
-       coupled 6.7 fF onto each CMFB refresh plate charged to VREFN. With
+       couples 6.7 fF onto each CMFB refresh plate charged to VREFN. With
        those plates shielded, ``signoff sim signoff/adc.toml
        integrator1_offset --corner slow_cold --samples 20`` read -0.37 to
-       +0.63 mV (2026-12-26). Met.
+       +0.63 mV (2026-12-26), but the output common mode rose 12 to 23 mV
+       and start-up missed at three corners, so the shield was taken back.
+       The offset row stands in ``signoff/pending``. Not met.
    * - Probed inner nets are renamed or lost in the flat extraction, and an
        unresolved probe voids a run under a layout fault.
      - serious

@@ -31,8 +31,7 @@ TRUNK = 0.4
 TRUNK_PITCH = 1.0
 
 # nets that float in one phase, and the bias lines: each on its own track between shields
-SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n"), ("cmfb",), ("xcmfb/bpp", "xcmfb/bnp"),
-             ("xcmfb/bpn", "xcmfb/bnn"), ("vbn",), ("vbp",), ("vbnc",), ("vbpc",)]
+SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n"), ("cmfb",), ("vbn",), ("vbp",), ("vbnc",), ("vbpc",)]
 SHIELD = "vss"
 
 # driven pairs kept on matched full-width tracks
@@ -377,7 +376,6 @@ class Channel:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         left = min(low for low, _ in spans.values()) - 0.5
-        right = max(high for _, high in spans.values()) + 0.5
         self.tracks = []
 
         # each floating net between shields, then the matched pairs, full width
@@ -386,8 +384,7 @@ class Channel:
                 if not self.tracks:
                     self.tracks.append([(SHIELD, left, None)])
                 for net in pair:
-                    end = None if net in trunk_nets else right
-                    self.tracks += [[(net, left, end)], [(SHIELD, left, None)]]
+                    self.tracks += [[(net, left, None)], [(SHIELD, left, None)]]
         for pair in MATCHED:
             if any(net in spans for net in pair):
                 self.tracks += [[(net, left, None)] for net in pair] + [[(SHIELD, left, None)]]
