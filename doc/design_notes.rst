@@ -613,7 +613,10 @@ Model fault
   ``signoff sim signoff/adc.toml model_sndr --corner slow_hot`` in scratch
   copies left the row met: input pair with 5 um channels (79.2 dB) and PMOS
   cascodes biased from vbp (81.5 dB). A tail of one bias unit (W = 8 um)
-  stopped the integrator stepping, and the decks refused it. The planted fault puts the NMOS
-  cascodes on vbn. ota1 then cannot hold its output common mode (1.53 V in
-  the unity-gain noise network at slow_hot), and the model's parameter decks
-  refuse to give it parameters, so the row fails with no figure.
+  stopped the integrator stepping, and the decks refused it. A fault with the
+  NMOS cascodes on vbn was planted first. ota1 then cannot hold its output
+  common mode (1.53 V in the unity-gain noise network at slow_hot), and the
+  parameter decks give no value. The faults check of ``bash .ci/run`` on a
+  clean clone of bf3adc2 did not count that as caught, since no item went
+  from pass to fail, so the entry was taken out and the model fault stands in
+  ``signoff/pending``.

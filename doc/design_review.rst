@@ -216,10 +216,11 @@ Layout and model review
      - The extracted run is timed on a clean clone and recorded in the
        README.
      - ``make test`` on a clean clone.
-     - The adc configuration's spec check took 3007 s on 8 cores in
-       ``make test`` on a clean clone of 6847971 (2026-12-26), over the
-       30 minutes aimed at. Most of it is the twelve ``modulator_dc`` runs at
-       a 1 ns step on the extraction, 16 to 20 minutes each. Not met.
+     - The adc configuration's spec check took 3560 s on 8 cores in
+       ``bash .ci/run`` on a clean clone of bf3adc2 (2026-12-27), with the
+       model benches, about 396 CPU-minutes of simulation, 187 of them the
+       twelve ``modulator_dc`` runs at a 1 ns step on the extraction. Not met,
+       listed in ``signoff/pending``.
 
 Findings while building the model and the decimator
 ---------------------------------------------------
