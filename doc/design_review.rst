@@ -156,10 +156,10 @@ Layout and model review
        λ = 1 − (Cs + Cp)/(Ci·A) and the gain error g is kept apart.
      - Model tests (ones-density at x = −0.6, 0, +0.6, increment variance
        a1²σ², decay by λ1 a clock) and the ``model_agreement`` row.
-     - The model tests pass in ``make test``. ``signoff sim signoff/adc.toml
-       model_agreement --corner typical`` read a count difference of 0 (154
-       ones on the model and on the transistors, 2026-12-26, on the layout
-       before the CMFB plates were shielded). Met.
+     - The model tests pass in ``make test``. ``bash .ci/run`` on a clean
+       clone of bf3adc2 (2026-12-27) read a count difference of 0 at typical
+       and at slow_cold (154 ones of 192 on the model and on the transistors
+       at both). Met.
    * - Charge coupled onto the floating gate nets by clock and boost wires
        gives a systematic offset of about 1 mV per fC of p/n difference.
      - serious
@@ -248,8 +248,8 @@ Findings while building the model and the decimator
      - None. Both integrators share y in the loop, so it acts as a small
        reference-level error. The model leaves it out.
      - ``model_agreement`` at typical and at slow_cold.
-     - A count difference of 0 at typical (``signoff sim`` of
-       2026-12-26). The slow_cold figure is in the README table.
+     - A count difference of 0 at typical and at slow_cold (``bash
+       .ci/run`` on a clean clone of bf3adc2, 2026-12-27). Met.
    * - The flow's 1 ns clock uncertainty also applied to hold, and the tree
        builder stopped at its buffer limit (RSZ-0060).
      - minor
