@@ -359,7 +359,7 @@ little less noise than their sum.
 .. include:: datasheet_figures.rst
 
 The OTA estimate is the largest term, about four times the 1.4e-10 V² that the
-plan set aside for it, so the model meets the 74 dB row with about 6 dB to
+noise budget allowed for it, so the model meets the 74 dB row with about 6 dB to
 spare and sits 0.3 dB above the 80 dB stretch row at slow, 1.62 V, 110 C.
 
 Curves
