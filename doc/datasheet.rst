@@ -394,7 +394,7 @@ from the ``values.csv`` of ``make test`` on a clean clone of 5a523d8
 
 .. figure:: integrator1_layout.png
 
-   Layout of the first integrator, 304.9 µm × 357.9 µm.
+   Layout of the first integrator, 312.9 µm × 367.5 µm.
 
 Decimator
 ---------
@@ -412,11 +412,12 @@ leaves hundreds of nanoseconds of setup slack.
 Limitations
 -----------
 
-The residual input offset of the first integrator reads -1.48 to +0.75 mV
-over the 20 mismatch samples at slow, 1.62 V, 0 C on the extraction, so one
-sample misses the 1 mV row. The cause is a clock coupling onto the common-mode
-feedback, described in ``doc/design_notes.rst``. You should calibrate the
-offset out at start-up where you need 1 mV or better. The settling row of the drawn first
+The residual input offset of the first integrator reads -0.36 to +0.36 mV
+over the 20 mismatch samples at slow, 1.62 V, 0 C on the extraction
+(``signoff sim signoff/adc.toml integrator1_offset --corner slow_cold
+--samples 20``, 2026-12-27), inside the 1 mV row, and two samples lie outside
+the 0.3 mV stretch row. You should calibrate the offset out at start-up where
+you need 0.3 mV or better. The settling row of the drawn first
 integrator on its own (``signoff/integrator1.toml``) is still open, because
 its bench also simulates the bias, the clock generator and the second
 integrator, which are not drawn. The noise of the first OTA in the error

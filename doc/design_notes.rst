@@ -555,16 +555,17 @@ Wiring against the removed estimates
   =======  ========  =========  ==================  ========  ==========
   Net      Estimate  Extracted  Beside its own MIM  Rest      To vss
   =======  ========  =========  ==================  ========  ==========
-  s_p      40 fF     488 fF     181 fF              307 fF    191 fF
+  s_p      40 fF     490 fF     181 fF              309 fF    193 fF
   g_p      20 fF     356 fF     90 fF               265 fF    188 fF
-  ci_p     20 fF     645 fF     272 fF              374 fF    188 fF
-  outp     150 fF    746 fF     272 fF              474 fF    245 fF
-  cs_p     60 fF     362 fF     91 fF               271 fF    136 fF
+  ci_p     20 fF     647 fF     272 fF              376 fF    190 fF
+  outp     150 fF    757 fF     272 fF              486 fF    253 fF
+  cs_p     60 fF     369 fF     91 fF               278 fF    140 fF
   =======  ========  =========  ==================  ========  ==========
 
-  The block measures 304.9 um x 357.9 um. ``signoff run
-  signoff/integrator1.toml --only drc,lvs,pex`` on the final layout gives
-  integrator1.area_um2 = 109111 and integrator1.wiring_fF = 6809, the sum of
+  The block measures 312.9 um x 367.5 um. ``signoff run
+  signoff/integrator1.toml --only drc,lvs,pex`` on the final layout
+  (2026-12-27) gives
+  integrator1.area_um2 = 114977 and integrator1.wiring_fF = 7222, the sum of
   every extracted wiring capacitor, the array's plate-to-plate share
   included.
 
@@ -605,6 +606,31 @@ Offset under mismatch on the extraction
   for example by balancing the charge that its own switches inject, before
   the offset samples are rerun. Taking out the wiring of the unity-gain
   switches' inner nets had also moved sample 18 from -1.48 to -0.59 mV.
+
+  Attempt 2 found where the rise came from. Scratch copies of attempt 1's
+  extracted netlist at slow_cold, each with one group of capacitors taken
+  out, read the common mode at the end of ph2 as follows (``ngspice -b`` on
+  the ``modulator_startup`` deck that ``signoff sim`` wrote, 2026-12-27):
+  0.9227 V as extracted, 0.9097 V without the 43 couplings between the CMFB's
+  nets and clock or select nets, 0.9079 V without any capacitor on the CMFB's
+  nets, 0.9087 V with no parasitic capacitor at all, and 0.8994 V on the
+  schematic. Taking out the couplings of the outputs or of the floating g, s
+  and ci nets to clocks changed nothing (0.9296 V). With the bottom plates
+  shielded, ph1e ran beside the two refresh top plates charged to VREFN
+  (7.4 fF each). In ph1 those plates hang on the outputs through transmission
+  gates of about 0.14 Mohm, so the edge of ph1e crossed the 0.2 pF refresh
+  capacitor into cmfb as before. The four top plates (tpp, tpn, tnp, tnn of
+  sc_cmfb) now run between shields too, like the bottom plates, and the
+  largest coupling of any CMFB net to a clock is the 3.0 fF inside the
+  switches on ph2, which lands while the plates are driven. The common mode
+  is then set by the refresh capacitors as on the schematic: ``signoff sim
+  signoff/adc.toml modulator_startup`` read 0.9030 V (slow_cold), 0.9033 V
+  (slow_hot), 0.9018 V (typical) and 0.8999 V (fast_cold) at the end of ph2,
+  and start-up 3 to 4 clocks. ``signoff sim signoff/adc.toml
+  integrator1_offset --corner slow_cold --samples 20`` read -0.360 to
+  +0.362 mV over the 20 samples, inside the 1 mV row (two samples outside
+  the 0.3 mV stretch), and 0.013 mV without mismatch (2026-12-27). The block
+  grew to 312.9 um x 367.5 um.
 
 Model fault
   A planted slip for the model's SNDR row has to move a noise term by about

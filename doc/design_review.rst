@@ -178,8 +178,13 @@ Layout and model review
        those plates shielded, ``signoff sim signoff/adc.toml
        integrator1_offset --corner slow_cold --samples 20`` read -0.37 to
        +0.63 mV (2026-12-26), but the output common mode rose 12 to 23 mV
-       and start-up missed at three corners, so the shield was taken back.
-       The offset row stands in ``signoff/pending``. Not met.
+       and start-up missed at three corners, since ph1e then ran beside the
+       refresh top plates charged to VREFN. With the top plates shielded
+       too, the common mode sits at 0.900 to 0.903 V at the four corners,
+       start-up takes 3 to 4 clocks (``signoff sim signoff/adc.toml
+       modulator_startup``), and the 20 samples read -0.360 to +0.362 mV
+       (``signoff sim signoff/adc.toml integrator1_offset --corner
+       slow_cold --samples 20``, 2026-12-27). Met.
    * - Probed inner nets are renamed or lost in the flat extraction, and an
        unresolved probe voids a run under a layout fault.
      - serious

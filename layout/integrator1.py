@@ -31,7 +31,11 @@ TRUNK = 0.4
 TRUNK_PITCH = 1.0
 
 # nets that float in one phase, and the bias lines: each on its own track between shields
-SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n"), ("cmfb",), ("vbn",), ("vbp",), ("vbnc",), ("vbpc",)]
+# The CMFB refresh plates are among them: a clock beside a plate pushes charge into cmfb
+# after the offset is stored, and moves the common mode away from the refresh level.
+SENSITIVE = [("g_p", "g_n"), ("s_p", "s_n"), ("ci_p", "ci_n"), ("cmfb",), ("xcmfb/bpp", "xcmfb/bnp"),
+             ("xcmfb/bpn", "xcmfb/bnn"), ("xcmfb/tpp", "xcmfb/tnp"), ("xcmfb/tpn", "xcmfb/tnn"),
+             ("vbn",), ("vbp",), ("vbnc",), ("vbpc",)]
 SHIELD = "vss"
 
 # driven pairs kept on matched full-width tracks
@@ -376,6 +380,7 @@ class Channel:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         left = min(low for low, _ in spans.values()) - 0.5
+        right = max(high for _, high in spans.values()) + 0.5
         self.tracks = []
 
         # each floating net between shields, then the matched pairs, full width
@@ -384,7 +389,8 @@ class Channel:
                 if not self.tracks:
                     self.tracks.append([(SHIELD, left, None)])
                 for net in pair:
-                    self.tracks += [[(net, left, None)], [(SHIELD, left, None)]]
+                    end = None if net in trunk_nets else right
+                    self.tracks += [[(net, left, end)], [(SHIELD, left, None)]]
         for pair in MATCHED:
             if any(net in spans for net in pair):
                 self.tracks += [[(net, left, None)] for net in pair] + [[(SHIELD, left, None)]]
