@@ -10,8 +10,8 @@ same 60 dB on ``ota_open_loop`` here.
 You run them outside CI with ``make crossings``, which rewrites this page.
 
 This page was written by ``scripts/crossings_report.py`` from ``build/signoff/crossings/report.json``,
-made by ``signoff run crossings/crossings.toml --only spec`` (signoff 1.6c) on 2026-12-26.
-Its spec check reads PASS, with 14 of 14 items passed in 466 s, and the run's verdict was PARTIAL (a run limited by ``--only`` is never a sign-off).
+made by ``signoff run crossings/crossings.toml --only spec`` (signoff 1.6c) on 2026-12-27.
+Its spec check reads PASS, with 14 of 14 items passed in 621 s, and the run's verdict was PARTIAL (a run limited by ``--only`` is never a sign-off).
 
 Corners
 -------
@@ -49,7 +49,7 @@ Benches
 | modulator_startup    | integrator2 and reference_dac, which only the whole modulator exercises    |
 +----------------------+----------------------------------------------------------------------------+
 
-The sign-off's other benches are not run at the crossings: ``modulator_dc``, ``integrator1_gain``, ``integrator1_offset``, ``comparator_offset``, ``ota_headroom``.
+The sign-off's other benches are not run at the crossings: ``modulator_dc``, ``integrator1_gain``, ``integrator1_offset``, ``model_sndr``, ``model_agreement``, ``comparator_offset``, ``ota_headroom``, ``decimator``, ``decimator_flow``.
 No row draws mismatch samples.
 
 Results
@@ -82,11 +82,11 @@ A value marked with an asterisk misses its limit. A dash means the bench gave no
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 | clock_early_lead             | at least 0.5 ns          | 1.0138                | 1.361               | 1.5642                 | 0.8297                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| settling                     | at most 200 ns           | 111.45                | 99.986              | 89.478                 | 108.47                  | schematic | pass   |
+| settling                     | at most 200 ns           | 111.35                | 100.04              | 89.815                 | 108.42                  | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| startup                      | at most 32 clocks        | 2                     | 3                   | 3                      | 3                       | schematic | pass   |
+| startup                      | at most 32 clocks        | 3                     | 3                   | 3                      | 4                       | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
-| reference_first_current      | at most 1 uA             | 0.089632              | 0.23439             | 0.073361               | 0.089039                | schematic | pass   |
+| reference_first_current      | at most 1 uA             | 0.089762              | 0.23439             | 0.073471               | 0.089115                | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+-----------+--------+
 
 Failures
