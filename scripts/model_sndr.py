@@ -10,13 +10,11 @@ import numpy as np
 import model_parameters
 from loop_model import ModelError, compile_model, simulate
 from model_parameters import ParameterError
-from sndr import SndrError, sndr_db
+from sndr import BAND_HZ, SAMPLE_RATE_HZ, SndrError, sndr_db
 
 CLOCKS = 2 ** 16
 AMPLITUDE_DBFS = -3.0
 TONE_CYCLES = 31
-SAMPLE_RATE_HZ = 2.048e6
-BAND_HZ = 8000.0
 
 
 def parse_arguments(argv):
