@@ -644,5 +644,24 @@ Model fault
   common mode (1.53 V in the unity-gain noise network at slow_hot), and the
   parameter decks give no value. The faults check of ``bash .ci/run`` on a
   clean clone of bf3adc2 did not count that as caught, since no item went
-  from pass to fail, so the entry was taken out and the model fault stands in
+  from pass to fail, so the entry was taken out and the model fault stood in
   ``signoff/pending``.
+
+  A reference-switch slip (the VREFP select device's source on VREFN) made
+  the step deck refuse: with a wrong reference the zero-increment clocks at
+  x = +1, y = +1 no longer hold X1, the state runs out of range and the
+  state steps are not a gain measurement, so again no value.
+
+  The fault planted is ``input_switch_unboosted``: the main device of the
+  bootstrapped input switch has its gate on the clock instead of the boosted
+  node. The model_agreement row reads -14 counts at slow_cold (model 165,
+  transistors 179 of 192) and -1 count at typical (model 162, transistors
+  163), from ``signoff sim signoff/adc.toml model_agreement`` at each corner
+  on a patched copy with ``make layout`` rerun (2026-12-27). The parameter
+  decks still give values, but not a linear integrator's: the step deck
+  reads an OTA gain of 2.4 and an offset of 0.27 V, since the p-side input is
+  sampled only partly and X1 drifts by 24 to 49 mV a clock at zero
+  increment. The model with those values misses the transistors by 14
+  counts at slow_cold, where the switch is the weakest; at typical it
+  happens to land within one count. The row fails, so the fault is caught
+  at slow_cold.

@@ -98,7 +98,11 @@ First review
      - A 224-clock slow_cold ``modulator_dc`` run takes about 6.7 minutes
        with eight in parallel, at trapezoidal steps with KLU; the whole run
        took 24 minutes on 8 cores (the whole ``signoff run`` of 2026-12-26).
-       No circuit fault is planted yet.
+       The block fault ``comparator_slow_ready`` reruns the short
+       ``comparator_resolve`` bench. The model fault
+       ``input_switch_unboosted`` must rerun ``model_agreement``, the row
+       it moves, at its two corners, each with its own transistor
+       modulator; CI time stays listed in ``signoff/pending``.
    * - Input sampling distortion is invisible to the SNDR row, which runs on
        the model at slow_hot.
      - serious

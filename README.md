@@ -121,6 +121,15 @@ The `decimator` bench (`scripts/decimator_bench.py`) runs the testbench `benches
 
 The project needs the `signoff` command, with ngspice 45 and SKY130 under `$PDK_ROOT`. The limits are the specification's, in `signoff/adc.limits.toml`, included by `signoff/adc.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, with its reason.
 
+Four planted faults, each a patch in `tests/faults/` that the faults check applies to a copy of the project, show that the rows catch a designer's slip:
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `comparator_slow_ready` | the comparator's ready delay chain drawn with 5 um channels | `comparator_resolve` |
+| `input_switch_unboosted` | the input switch's main device gated by the clock, not the boosted node | `model_agreement` (the layout is redrawn) |
+| `layout_offset_plates_swapped` | the offset capacitors' plates swapped in `layout/integrator1.py`, top plate on the summing node | LVS of the first integrator |
+| `decimator_late_frame` | the decimator's frame counter compared with 0 where 31 was meant, so each word comes one clock late | `decimator_bench` |
+
 ## Documents
 
 - `doc/datasheet.rst`: the user guide, with ports, operating conditions, results, the error budget and the curves.
