@@ -654,14 +654,16 @@ Model fault
 
   The fault planted is ``input_switch_unboosted``: the main device of the
   bootstrapped input switch has its gate on the clock instead of the boosted
-  node. The model_agreement row reads -14 counts at slow_cold (model 165,
-  transistors 179 of 192) and -1 count at typical (model 162, transistors
-  163), from ``signoff sim signoff/adc.toml model_agreement`` at each corner
-  on a patched copy with ``make layout`` rerun (2026-12-27). The parameter
-  decks still give values, but not a linear integrator's: the step deck
-  reads an OTA gain of 2.4 and an offset of 0.27 V, since the p-side input is
-  sampled only partly and X1 drifts by 24 to 49 mV a clock at zero
-  increment. The model with those values misses the transistors by 14
-  counts at slow_cold, where the switch is the weakest; at typical it
-  happens to land within one count. The row fails, so the fault is caught
-  at slow_cold.
+  node. On a patched copy with ``make layout`` rerun (2026-12-27), ``signoff
+  sim signoff/adc.toml model_sndr --corner slow_hot`` read 65.2 dB against
+  the 74 dB row. The parameter decks still give values, but not a working
+  integrator's: the step deck reads a gain of 3.0 and an offset of 0.18 V,
+  since the input side at 1.2 V (x = +1) is sampled only in part and X1 drifts by 20 to
+  42 mV a clock at zero increment. The same copy with ``signoff sim
+  signoff/adc.toml model_agreement`` read -14 counts at slow_cold (model
+  165, transistors 179 of 192; gain 2.4, offset 0.27 V) and -1 count at
+  typical (model 162, transistors 163), so that row would catch it at
+  slow_cold too. The fault names the sndr row: its rerun is the parameter
+  decks and the model at one corner, about 7 minutes, where
+  model_agreement reruns two transistor modulators of about 13 minutes
+  each.

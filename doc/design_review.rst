@@ -100,9 +100,10 @@ First review
        took 24 minutes on 8 cores (the whole ``signoff run`` of 2026-12-26).
        The block fault ``comparator_slow_ready`` reruns the short
        ``comparator_resolve`` bench. The model fault
-       ``input_switch_unboosted`` must rerun ``model_agreement``, the row
-       it moves, at its two corners, each with its own transistor
-       modulator; CI time stays listed in ``signoff/pending``.
+       ``input_switch_unboosted`` reruns ``model_sndr`` at its one corner,
+       parameter decks and model only, rather than ``model_agreement`` with
+       its two transistor modulators; CI time stays listed in
+       ``signoff/pending``.
    * - Input sampling distortion is invisible to the SNDR row, which runs on
        the model at slow_hot.
      - serious

@@ -126,7 +126,7 @@ Four planted faults, each a patch in `tests/faults/` that the faults check appli
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `comparator_slow_ready` | the comparator's ready delay chain drawn with 5 um channels | `comparator_resolve` |
-| `input_switch_unboosted` | the input switch's main device gated by the clock, not the boosted node | `model_agreement` (the layout is redrawn) |
+| `input_switch_unboosted` | the input switch's main device gated by the clock, not the boosted node | `sndr`, on the model built from the patched circuit (the layout is redrawn) |
 | `layout_offset_plates_swapped` | the offset capacitors' plates swapped in `layout/integrator1.py`, top plate on the summing node | LVS of the first integrator |
 | `decimator_late_frame` | the decimator's frame counter compared with 0 where 31 was meant, so each word comes one clock late | `decimator_bench` |
 
