@@ -162,7 +162,7 @@ Layout and model review
      - Model tests (ones-density at x = −0.6, 0, +0.6, increment variance
        a1²σ², decay by λ1 a clock) and the ``model_agreement`` row.
      - The model tests pass in ``make test``. ``bash .ci/run`` on a clean
-       clone of bf3adc2 (2026-12-27) read a count difference of 0 at typical
+       clone of 0f19f06 (2026-12-27) read a count difference of 0 at typical
        and at slow_cold (154 ones of 192 on the model and on the transistors
        at both). Met.
    * - Charge coupled onto the floating gate nets by clock and boost wires
@@ -189,7 +189,8 @@ Layout and model review
        start-up takes 3 to 4 clocks (``signoff sim signoff/adc.toml
        modulator_startup``), and the 20 samples read -0.360 to +0.362 mV
        (``signoff sim signoff/adc.toml integrator1_offset --corner
-       slow_cold --samples 20``, 2026-12-27). Met.
+       slow_cold --samples 20``, 2026-12-27), as did ``bash .ci/run`` on a
+       clean clone of 0f19f06 (2026-12-27). Met.
    * - Probed inner nets are renamed or lost in the flat extraction, and an
        unresolved probe voids a run under a layout fault.
      - serious
@@ -226,11 +227,11 @@ Layout and model review
      - The extracted run is timed on a clean clone and recorded in the
        README.
      - ``make test`` on a clean clone.
-     - The adc configuration's spec check took 3560 s on 8 cores in
-       ``bash .ci/run`` on a clean clone of bf3adc2 (2026-12-27), with the
-       model benches, about 396 CPU-minutes of simulation, 187 of them the
-       twelve ``modulator_dc`` runs at a 1 ns step on the extraction. Not met,
-       listed in ``signoff/pending``.
+     - ``bash .ci/run`` on a clean clone of 0f19f06 (2026-12-27) took
+       71 min 25 s on 8 cores; the adc configuration's spec check took
+       3572 s, with the model benches about 398 CPU-minutes of simulation,
+       180 of them the twelve ``modulator_dc`` runs at a 1 ns step on the
+       extraction. Not met, listed in ``signoff/pending``.
 
 Findings while building the model and the decimator
 ---------------------------------------------------
@@ -259,7 +260,7 @@ Findings while building the model and the decimator
        reference-level error. The model leaves it out.
      - ``model_agreement`` at typical and at slow_cold.
      - A count difference of 0 at typical and at slow_cold (``bash
-       .ci/run`` on a clean clone of bf3adc2, 2026-12-27). Met.
+       .ci/run`` on a clean clone of 0f19f06, 2026-12-27). Met.
    * - The flow's 1 ns clock uncertainty also applied to hold, and the tree
        builder stopped at its buffer limit (RSZ-0060).
      - minor
