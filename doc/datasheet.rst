@@ -359,8 +359,8 @@ little less noise than their sum.
 .. include:: datasheet_figures.rst
 
 The OTA estimate is the largest term, about four times the 1.4e-10 V² that the
-noise budget allowed for it, so the model meets the 74 dB row with about 6 dB to
-spare and sits 0.3 dB above the 80 dB stretch row at slow, 1.62 V, 110 C.
+noise budget allowed for it, so the model meets the 74 dB row with about 7 dB to
+spare and sits 0.8 dB above the 80 dB stretch row at slow, 1.62 V, 110 C.
 
 Curves
 ------
@@ -369,9 +369,9 @@ The curves are made by ``make datasheet-figures``
 (``scripts/datasheet_figures.py``), outside CI, from the model with the
 parameters that ``model_sndr`` measures at slow, 1.62 V, 110 C and at
 typical, and from a whole sign-off run's ``values.csv``. The curves below
-were made on 2026-12-27 on the current layout. The transistor points come
-from the ``values.csv`` of ``make test`` on a clean clone of 5a523d8
-(2026-12-26), whose layout and seeds are the current ones.
+were made on 2026-12-27 in a clean clone of 0f19f06, on the current layout.
+The transistor points come from the ``values.csv`` of ``bash .ci/run`` in
+that clone (2026-12-27).
 
 .. figure:: model_spectrum.png
 
