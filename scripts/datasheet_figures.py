@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-OSR = 128
+OSR = sndr.SAMPLE_RATE_HZ / (2 * sndr.BAND_HZ)
 AMPLITUDES_DBFS = [-90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -2, -1]
 DENSITY_INPUTS = [round(-0.9 + 0.1 * k, 1) for k in range(19)]
 DENSITY_CLOCKS = 224
@@ -150,7 +150,7 @@ def plot_spectrum(bits, path, corner):
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
     # a full-scale sine of +-1 carries 0.5
     axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / 0.5 + 1e-30), linewidth=0.6)
-    axes.axvline(8000, color="grey", linestyle="--", linewidth=0.8)
+    axes.axvline(sndr.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power per bin (dBFS)")
     axes.set_title(f"Model output spectrum, -3 dBFS at 968.75 Hz, {corner}")
