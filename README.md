@@ -79,7 +79,7 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs the apt packages and runs
-`make test`, whose set-up installs the pip packages. On a clean clone of 0f19f06 with 8 cores and an empty HOME (2026-12-27), `bash .ci/run` took 71 min 25 s, against the 30 minutes aimed at: the adc configuration's spec check 3572 s, its three faults 376 s, the integrator1 configuration about 5 minutes. The simulations of that spec check add up to about 398 CPU-minutes, timed from each run folder: the twelve 224-clock `modulator_dc` runs on the extracted first integrator at the 1 ns step 180 (up to 16 minutes each), the 21 `integrator1_offset` runs 92, the two `model_agreement` runs 38 (each with its own transistor modulator, about 14 minutes, then the parameter decks), the four `integrator1_gain` runs 35, start-up 15, settling 13, the 20 comparator offset samples 11, and everything else under 6. With 8 cores the spec check can't end before about 50 minutes. It ended after 59.5: the runs start in the order of the specification's rows, so the two `model_agreement` runs start last, at 39.7 minutes, and run alone with two cores busy for their last 12 minutes. CI time is listed in `signoff/pending`.
+`make test`, whose set-up installs the pip packages. On a clean clone of 0f19f06 with 8 cores and an empty HOME (2026-12-27), `bash .ci/run` took 71 min 25 s, against the 30 minutes aimed at: the adc configuration's spec check 3572 s, its three faults 376 s, the integrator1 configuration about 5 minutes. The simulations of that spec check add up to about 398 CPU-minutes, timed from each run folder: the twelve 224-clock `modulator_dc` runs on the extracted first integrator at the 1 ns step 180 (up to 16 minutes each), the 21 `integrator1_offset` runs 92, the two `model_agreement` runs 38 (each with its own transistor modulator, about 14 minutes, then the parameter decks), the four `integrator1_gain` runs 35, start-up 15, settling 13, the 20 comparator offset samples 11, and everything else under 6. With 8 cores the spec check can't end before about 50 minutes. It ended after 59.5: the runs start in the order of the specification's rows, so the two `model_agreement` runs start last, at 39.7 minutes, and run alone with two cores busy for their last 12 minutes. A second run on a clean clone of d1856d5 (2026-12-27), with the same decks, took 91 min 34 s: every simulation ran about 30% slower (adc spec check 4688 s, about 523 CPU-minutes), so the same work varies by that much between runs on this machine. CI time is listed in `signoff/pending`.
 
 ## Layout
 
