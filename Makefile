@@ -15,12 +15,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CIRCUITS := $(wildcard circuits/*.spice)
 
-.PHONY: all setup build loop layout layout-png demo test pytest signoff pending results crossings datasheet-figures clean
+.PHONY: all setup build loop layout extraction layout-png demo test pytest signoff pending results cpu-table crossings datasheet-figures clean
 
 all: build
 
 # build what the sign-off reads
-build: loop layout
+build: loop layout extraction
 
 loop: $(BUILD)/loop/report.txt
 
@@ -30,6 +30,9 @@ $(BUILD)/loop/report.txt: scripts/loop_coefficients.py
 
 # first integrator: devices from the kit's Magic procedures, placed and wired by klayout.db
 layout: $(LAYOUT)/integrator1.gds
+
+# netlist that the benches simulate: Magic's extraction with its parallel fingers merged
+extraction: $(LAYOUT)/integrator1.merged.spice
 
 $(LAYOUT)/devices/devices.tcl: layout/integrator1.py $(CIRCUITS)
 	mkdir -p $(LAYOUT)/devices
@@ -41,6 +44,11 @@ $(LAYOUT)/devices/done: $(LAYOUT)/devices/devices.tcl
 
 $(LAYOUT)/integrator1.gds: $(LAYOUT)/devices/done layout/integrator1.py $(CIRCUITS)
 	$(KLAYOUT_PYTHON) layout/integrator1.py --devices $(LAYOUT)/devices --output $@
+
+# Extract with the configuration's own netlist cleared, since that is the file made here
+$(LAYOUT)/integrator1.merged.spice: $(LAYOUT)/integrator1.gds scripts/merge_extraction.py
+	$(SIGNOFF) extract -D integrator1_extracted= --out $(BUILD)/extraction --to $(BUILD)/extraction signoff/integrator1.toml integrator1
+	$(PYTHON) scripts/merge_extraction.py $(BUILD)/extraction/integrator1.spice --output $@
 
 # picture of the drawn block for the documents
 layout-png: $(LAYOUT)/integrator1.gds
@@ -60,12 +68,25 @@ test: setup build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
+# The configurations run side by side: one core for each small one, the rest
+# for the modulator's, which keeps two even on a two-core machine.
+SMALL_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_JOBS = $(shell echo $$(( $(JOBS) - $(words $(SMALL_CONFIGS)) > 2 ? $(JOBS) - $(words $(SMALL_CONFIGS)) : 2 )))
+
 signoff:
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p $(BUILD)/logs; pids=""; \
+	for config in $(SMALL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run -j 1 $$config, log in $(BUILD)/logs/$$name.log"; \
+	  $(SIGNOFF) run -j 1 $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== $(SIGNOFF) run -j $(MAIN_JOBS) $(CONFIG)"; \
+	status=0; $(SIGNOFF) run -j $(MAIN_JOBS) $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SMALL_CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== open items (signoff/pending)"
@@ -77,6 +98,10 @@ results:
 	  --config signoff/adc.limits.toml --config signoff/adc.toml \
 	  --extracted modulator_dc,modulator_startup,integrator1_settling,integrator1_gain,integrator1_offset \
 	  --model model_sndr,model_agreement --logic decimator,decimator_flow --datasheet doc/datasheet.rst
+
+# simulation time of each bench, from the run folders of the last whole sign-off
+cpu-table:
+	$(PYTHON) scripts/cpu_table.py --run $(BUILD)/signoff --readme README.md
 
 # shortest bench of each block at the crossings of the ranges, outside make test
 # The report is written even when a row fails, and the run's exit status is kept.

@@ -667,3 +667,46 @@ Model fault
   decks and the model at one corner, about 7 minutes, where
   model_agreement reruns two transistor modulators of about 13 minutes
   each.
+Simulation cost of the sign-off
+-------------------------------
+
+One whole ``bash .ci/run`` is held to 200 CPU-minutes of simulation, and the
+rows of the specification that stand today to 165 of them. A clean-clone run
+of 6941c12 spent about 360, most of it in the twelve 224-clock
+``modulator_dc`` runs on the extracted first integrator at a 1 ns step cap.
+Every change made to cut that time is kept only where each figure that the
+affected bench prints stays within the tolerances below, which were set
+before any comparison was run.
+
++-------------------------------------------+--------------------------------+
+| Figure                                    | Tolerance                      |
++===========================================+================================+
+| ones count over the 192 counted clocks    | within 1 count                 |
++-------------------------------------------+--------------------------------+
+| supply current                            | within 0.5%                    |
++-------------------------------------------+--------------------------------+
+| time both reference selects are on        | exactly 0 ns in both runs      |
++-------------------------------------------+--------------------------------+
+| lowest input common mode of ota2          | within 5 mV                    |
++-------------------------------------------+--------------------------------+
+| start-up clocks                           | equal                          |
++-------------------------------------------+--------------------------------+
+| VREFP current while vdd is below 0.4 V,   | within 0.05 uA                 |
+| peak and average                          |                                |
++-------------------------------------------+--------------------------------+
+| common modes at the end of start-up       | within 5 mV                    |
++-------------------------------------------+--------------------------------+
+| offset without mismatch                   | within 0.02 mV                 |
++-------------------------------------------+--------------------------------+
+| ota1 gain, lowest and at the common mode  | within 0.1 dB                  |
++-------------------------------------------+--------------------------------+
+| gain bench state span                     | within 5 mV                    |
++-------------------------------------------+--------------------------------+
+| settling time                             | within 2 ns                    |
++-------------------------------------------+--------------------------------+
+| settling step                             | within 1 mV                    |
++-------------------------------------------+--------------------------------+
+
+A larger step for the modulator benches is judged against a run at a
+0.5 ns step cap at every corner and x value, since the ones count alone moves
+by one at most whatever the step and cannot reject one.
