@@ -15,7 +15,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CIRCUITS := $(wildcard circuits/*.spice)
 
-.PHONY: all setup build loop layout extraction layout-png demo test pytest signoff pending results cpu-table crossings datasheet-figures clean
+.PHONY: all setup build loop layout extraction layout-png demo test pytest signoff pending results cpu-table crossings datasheet-figures merged-fingers clean
 
 all: build
 
@@ -31,8 +31,8 @@ $(BUILD)/loop/report.txt: scripts/loop_coefficients.py
 # first integrator: devices from the kit's Magic procedures, placed and wired by klayout.db
 layout: $(LAYOUT)/integrator1.gds
 
-# netlist that the benches simulate: Magic's extraction with its parallel fingers merged
-extraction: $(LAYOUT)/integrator1.merged.spice
+# netlist that the benches simulate: Magic's extraction without its shorted dummies
+extraction: $(LAYOUT)/integrator1.extracted.spice
 
 $(LAYOUT)/devices/devices.tcl: layout/integrator1.py $(CIRCUITS)
 	mkdir -p $(LAYOUT)/devices
@@ -46,9 +46,9 @@ $(LAYOUT)/integrator1.gds: $(LAYOUT)/devices/done layout/integrator1.py $(CIRCUI
 	$(KLAYOUT_PYTHON) layout/integrator1.py --devices $(LAYOUT)/devices --output $@
 
 # Extract with the configuration's own netlist cleared, since that is the file made here
-$(LAYOUT)/integrator1.merged.spice: $(LAYOUT)/integrator1.gds scripts/merge_extraction.py
+$(LAYOUT)/integrator1.extracted.spice: $(LAYOUT)/integrator1.gds scripts/prune_extraction.py
 	$(SIGNOFF) extract -D integrator1_extracted= --out $(BUILD)/extraction --to $(BUILD)/extraction signoff/integrator1.toml integrator1
-	$(PYTHON) scripts/merge_extraction.py $(BUILD)/extraction/integrator1.spice --output $@
+	$(PYTHON) scripts/prune_extraction.py $(BUILD)/extraction/integrator1.spice --output $@
 
 # picture of the drawn block for the documents
 layout-png: $(LAYOUT)/integrator1.gds
@@ -58,9 +58,16 @@ layout-png: $(LAYOUT)/integrator1.gds
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
 
-# whole modulator at the typical corner, x = +0.6
-demo: setup
-	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner typical --at x=0.6
+# whole modulator on transistors at the typical corner, then its words from the decimator
+DEMO := $(BUILD)/demo
+DEMO_X := 0.6
+
+demo: setup extraction
+	rm -rf $(DEMO)
+	@echo "== modulator_dc at typical, x = $(DEMO_X), on one core, runs in $(DEMO)"
+	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner typical --at x=$(DEMO_X) -j 1 --out $(DEMO)
+	@echo "== bitstream through rtl/decimator.sv"
+	$(PYTHON) scripts/demo.py --out $(DEMO) --corner typical --x $(DEMO_X)
 
 # project tests, then every configuration's sign-off
 test: setup build pytest signoff pending
@@ -122,6 +129,17 @@ datasheet-figures: setup layout
 	  --params typical=$(FIGURES)/typical/spec/model_sndr/typical/model.params \
 	  --values $(BUILD)/signoff/adc/spec/values.csv \
 	  --settling $(FIGURES)/settling/spec/integrator1_settling/slow_hot/settling.dat
+
+# kit mismatch of the first OTA's input-pair half, twelve fingers against the merged device, outside make test
+MISMATCH := mismatch/merged_fingers.toml
+MERGED := $(BUILD)/merged_fingers
+MERGED_SAMPLES ?= 200
+merged-fingers:
+	$(SIGNOFF) sim $(MISMATCH) merged_fingers --corner typical --samples 0 --out $(MERGED)/typical
+	$(SIGNOFF) sim $(MISMATCH) merged_fingers --corner slow_cold --samples 0 --out $(MERGED)/slow_cold
+	$(SIGNOFF) sim $(MISMATCH) merged_fingers --corner slow_cold --samples $(MERGED_SAMPLES) -j $(JOBS) --out $(MERGED)/samples
+	$(PYTHON) scripts/merged_fingers.py --nominal typical=$(MERGED)/typical --nominal slow_cold=$(MERGED)/slow_cold \
+	  --samples $(MERGED)/samples --corner slow_cold --count $(MERGED_SAMPLES) | tee $(MERGED)/report.txt
 
 clean:
 	rm -rf $(BUILD)

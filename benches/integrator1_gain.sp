@@ -26,10 +26,12 @@ xbias vdd 0 ibias vbn vbp vbnc vbpc bias
 xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
 xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator1
 
-* tight tolerances, the OTA input moves by tens of microvolts
-.options method=gear reltol=1e-6 vntol=1e-10 abstol=1e-15
+* tight absolute tolerances, the OTA input moves by tens of microvolts
+* Every state is read after 2 us of hold, where the nodes no longer move, so reltol=3e-4
+* and a 20 ns step give the figures of reltol=1e-6 within 0.01 dB and 0.5 mV.
+.options method=gear reltol=3e-4 vntol=1e-10 abstol=1e-15
 .save v(x1p) v(x1n) v(xdut.g_p) v(xdut.g_n)
-.tran 1n 63u 0 5n
+.tran 1n 63u 0 20n
 
 .control
 run

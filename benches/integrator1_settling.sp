@@ -29,9 +29,11 @@ xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b p
 * second integrator as the load, its decision held
 xload vdd 0 x1p x1n x2p x2n vrefp vrefn y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
 
-.options method=gear reltol=1e-4
+* The default reltol with a 2 ns step reads within 0.7 ns and 0.6 mV of reltol=1e-4
+* with a 0.5 ns step at the four corners, in under half the time.
+.options method=gear reltol=1e-3
 .save v(x1p) v(x1n) v(ph2) v(ph2e) v(vdd)
-.tran 0.1n 8.9u 0 0.5n
+.tran 0.1n 8.9u 0 2n
 
 .control
 run

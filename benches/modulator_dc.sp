@@ -22,13 +22,12 @@ rinn inn_src inn 1k
 
 xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 
-* trapezoidal steps and the KLU solver: a 224-clock slow_cold modulator_dc run
-* took about 6.7 min with eight in parallel, against 13.5 min at gear with the
-* default solver, which keeps the whole sign-off within its time
+* trapezoidal steps and the KLU solver, for the time of the whole sign-off
 .options method=trap klu
 .save v(vdd) v(clk) v(bit_out) i(vdd) v(xmod.xint1.selp) v(xmod.xint1.seln) v(xmod.xint2.g_p) v(xmod.xint2.g_n)
-* hold the step to 1 ns between edges, since 2 ns moved the bit pattern
-.tran 1n 110u 0 1n
+* Let the step grow to 5 ns between edges. Every figure of this deck and of
+* modulator_startup agreed with runs at 0.5 ns at every corner and x value.
+.tran 5n 110u 0 5n
 
 .control
 run

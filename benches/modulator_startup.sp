@@ -20,13 +20,11 @@ rinn inn_src inn 1k
 
 xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 
-* trapezoidal steps and the KLU solver: a 224-clock slow_cold modulator_dc run
-* took about 6.7 min with eight in parallel, against 13.5 min at gear with the
-* default solver, which keeps the whole sign-off within its time
+* trapezoidal steps and the KLU solver, for the time of the whole sign-off
 .options method=trap klu
 .save v(vdd) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vrefp) i(vrefn)
-* hold the step to 1 ns between edges, since 2 ns moved the bit pattern
-.tran 1n 26u 0 1n
+* the step of modulator_dc
+.tran 5n 26u 0 5n
 
 .control
 run

@@ -710,3 +710,137 @@ before any comparison was run.
 A larger step for the modulator benches is judged against a run at a
 0.5 ns step cap at every corner and x value, since the ones count alone moves
 by one at most whatever the step and cannot reject one.
+
+Extracted netlist
+  Merging each group of parallel fingers of Magic's extraction into one
+  device (summed W, AD, AS, PD and PS, nf the finger count, the shorted
+  dummies dropped) took the first integrator from 274 fingers to 171
+  devices. It matched the schematic in ``signoff run signoff/integrator1.toml
+  --only lvs,pex`` and cut a 20 us ``modulator_dc`` run at a 5 ns step from
+  93.5 s on Magic's netlist to 69.9 s (scratch runs side by side,
+  2026-12-27). It was not kept, because it moved the first OTA's gain past
+  its tolerance. The kit multiplies each device's threshold shift, that of
+  the corner and that of mismatch alike, by
+  (0.035·7/w + 0.965)(0.001·56/(w·l) + 0.999), with w the width of the
+  instance. A merged device of twelve 5 um fingers is then treated as one
+  60 um device and takes about 6% less of the corner's shift. The committed
+  gain deck read 69.828, 67.839 and 71.375 dB at slow_cold, slow_hot and
+  fast_cold on the merged netlist against 69.554, 67.599 and 71.654 dB on
+  Magic's, and the same at typical, where the kit applies no shift. The
+  settling times moved by up to 1.4 ns, within their 2 ns (``signoff sim
+  signoff/adc.toml integrator1_gain integrator1_settling`` on both netlists
+  in scratch copies, 2026-12-27).
+
+  The benches now simulate Magic's extraction with only its 56 shorted
+  dummies dropped: 26 transistors whose four terminals sit on one net and 30
+  capacitor units with both plates on vss (``scripts/prune_extraction.py``).
+  Those devices carry no current and no charge, so the figures without
+  mismatch stay those of Magic's netlist to within the solver's own noise.
+  The committed settling deck read 106.9 ns on both at slow_cold, with a
+  step of 0.55558 against 0.55579 V, and the 20 us run took 83.6 s against
+  93.5 s. Note that the kit hands out mismatch draws to devices in
+  netlist order, so the 20 offset samples on this netlist are a new set of
+  draws and no sample pairs with the sample of the same number before.
+
+Mismatch of merged fingers
+  The kit's width factors also scale the mismatch, so a merged device does
+  not keep the spread of its fingers exactly. ``make merged-fingers``
+  (``benches/merged_fingers.sp``, outside ``make test``) holds one half of
+  the first OTA's input pair both ways: twelve nfets of W = 5 um and
+  L = 0.5 um with the junctions of Magic's extraction, and one device of
+  W = 60 um, nf = 12 with their sums. Both sit at the half-pair's terminals
+  at slow_cold (source 0.20 V, drain 1.435 V, body at ground), and the deck
+  prints the gate-source voltage of each at 40 uA. The factors predict a
+  spread ratio of 0.936 and 6.4% less of the corner's shift for the merged
+  device.
+
+  ===========================  ========  ========  ======================
+  Run, gate-source voltage     Fingers   Merged    Merged against fingers
+  ===========================  ========  ========  ======================
+  Nominal, typical             664.509   664.510   +0.001 mV
+  Nominal, slow_cold           701.395   700.291   -1.104 mV
+  Mean of 200 samples          701.325   700.374   -0.951 ± 0.069 mV
+  Sigma of 200 samples         0.726     0.646     ratio 0.890 ± 0.063
+  Mean of 2000 samples         701.347   700.304   -1.043 ± 0.022 mV
+  Sigma of 2000 samples        0.708     0.662     ratio 0.935 ± 0.021
+  ===========================  ========  ========  ======================
+
+  The figures are in mV, from ``make merged-fingers JOBS=2`` at seeds 1 to
+  200 and from the same ``signoff sim mismatch/merged_fingers.toml
+  merged_fingers --corner slow_cold`` with ``--samples 2000`` (scratch copy,
+  2026-12-27), each uncertainty one standard error. With 200 samples the
+  ratio cannot tell 0.936 from 1. The 2000-sample ratio agrees with the
+  factors and lies 3.1 standard errors below 1.
+
+Block benches of the first integrator
+  ``integrator1_offset`` runs 21 times in a whole sign-off,
+  ``integrator1_gain`` 4 times and ``integrator1_settling`` 8 times. The
+  offset deck now reads its drift from clock 16 to clock 20 instead of 16 to
+  32, and the three decks run at looser tolerances: the offset and gain
+  decks at reltol 3e-4 (from 1e-5 and 1e-6), the gain deck with a 20 ns step
+  cap (from 5 ns), and the settling deck at ngspice's default reltol of 1e-3
+  with a 2 ns step cap (from 1e-4 and 0.5 ns). In the gain deck every state
+  is read after 2 us of hold, where no node moves. The offset window is
+  shorter because the drift still decays from the warm-up, and clock 20 is
+  the shortest window whose runs stayed within 0.02 mV. The comparison ran
+  on the merged netlist of the attempt above (``signoff sim
+  signoff/adc.toml BENCH --corner ...``, committed and new decks in scratch
+  copies, 2026-12-27, with the machine loaded by other simulations).
+
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | Figure                 | Corner    | Committed | New       | Committed | New run  |
+  |                        |           |           |           | run       |          |
+  +========================+===========+===========+===========+===========+==========+
+  | offset_mv, nominal     | slow_cold | 0.0122    | 0.0191    | 196 s     | 43 s     |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | offset_mv, sample 1    | slow_cold | 0.0434    | 0.0465    | 231 s     | 55 s     |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | offset_mv, sample 2    | slow_cold | 0.0405    | 0.0463    | 249 s     | 45 s     |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | offset_mv, sample 3    | slow_cold | 0.0564    | 0.0606    | 247 s     | 44 s     |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | offset_mv, sample 4    | slow_cold | 0.1542    | 0.1625    | 205 s     | 47 s     |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | gain_db, gain_cm_db    | typical   | 71.015,   | 71.013,   | 482 s     | 68 s     |
+  |                        |           | 71.641    | 71.641    |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | gain_db, gain_cm_db    | slow_cold | 69.828,   | 69.828,   | 427 s     | 67 s     |
+  |                        |           | 70.868    | 70.867    |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | gain_db, gain_cm_db    | slow_hot  | 67.839,   | 67.836,   | 382 s     | 70 s     |
+  |                        |           | 69.944    | 69.944    |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | gain_db, gain_cm_db    | fast_cold | 71.375,   | 71.376,   | 488 s     | 76 s     |
+  |                        |           | 71.821    | 71.821    |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | settle_ns, x1_step_v   | typical   | 103.13,   | 102.55,   | 145 s     | 49 s     |
+  |                        |           | 0.52197   | 0.52194   |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | settle_ns, x1_step_v   | slow_cold | 105.53,   | 105.11,   | 148 s     | 50 s     |
+  |                        |           | 0.55547   | 0.55528   |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | settle_ns, x1_step_v   | slow_hot  | 114.42,   | 114.04,   | 142 s     | 59 s     |
+  |                        |           | 0.54362   | 0.54416   |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+  | settle_ns, x1_step_v   | fast_cold | 93.98,    | 93.31,    | 133 s     | 52 s     |
+  |                        |           | 0.50781   | 0.50821   |           |          |
+  +------------------------+-----------+-----------+-----------+-----------+----------+
+
+  The gain bench's state span moved by 0.50 mV at most. The largest changes
+  are 0.0084 mV of offset, 0.004 dB of gain, 0.68 ns of settling and 0.54 mV
+  of step, all within the tolerances above. The offset samples 5 to 20 were
+  not compared one by one.
+
+  A preset start was tried first and dropped. The cmfb node of each OTA has
+  no DC path, so the operating point leaves it near 0 V with the outputs at
+  the rail. Setting cmfb to vbn from a first operating point (through
+  ``alterparam`` and ``reset``), the outputs and OTA gates to 0.9 V and the
+  summing nodes and Ci plates to 0.6 V with ``.ic`` settled the loops in
+  3 clocks instead of 16. But the start from the rail leaves X1 between -7
+  and +11 mV, and the extracted integrator leaks 1.35e-3 of X1 a clock, so
+  the offset deck reads part of that state as drift. Preset to X1 = 0, the
+  nominal offset read -0.0153 mV against 0.0122 mV, the first four samples
+  moved by 0.03 to 0.04 mV, the gain bench's states by 6 to 11 mV and the
+  settling step by 16 to 46 mV. Fewer clocks from the rail without presets
+  moved the figures too: 8 warm-up clocks gave 67.55 dB of gain at slow_hot
+  against 67.84 dB.

@@ -29,7 +29,12 @@ def run_tree(tmp_path):
     make_run(tmp_path / "adc" / "spec" / "modulator_dc" / "typical_x_0.6", 300)
     make_run(tmp_path / "adc" / "spec" / "modulator_dc" / "slow_cold_x_0.6", 420)
     make_run(tmp_path / "adc" / "spec" / "model_sndr" / "slow_hot", 240, "command.log.cmd")
-    make_run(tmp_path / "adc" / "faults" / "comparator_slow_ready" / "comparator_resolve" / "slow_cold", 60)
+    fault = tmp_path / "adc" / "faults" / "comparator_slow_ready"
+    make_run(fault / "run" / "spec" / "comparator_resolve" / "slow_cold", 60)
+    # the fault's nested sign-off run has a log but no deck, and is no simulation of its own
+    for name in ("run.log.cmd", "run.log"):
+        (fault / name).write_text("x")
+        os.utime(fault / name, (START, START + 5000))
     make_run(tmp_path / "integrator1" / "spec" / "integrator1_settling" / "typical", 90)
     # a scratch simulation beside the whole run is not part of it
     make_run(tmp_path / "adc.sim.clock_phases" / "spec" / "clock_phases" / "typical", 999)

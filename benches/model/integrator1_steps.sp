@@ -44,12 +44,14 @@ vy2 y2 0 pulse(0 {vdd} 400n 0.2n 0.2n 488.08125n 976.5625n)
 vyb2 yb2 0 pulse({vdd} 0 400n 0.2n 0.2n 488.08125n 976.5625n)
 xload vdd 0 x1p x1n x2p x2n vrefp2 vrefn2 y2 yb2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
 
-* tight tolerances and a short step: the drift is microvolts a clock, the OTA
-* input moves by tens of microvolts between states, and the settling tail is
-* fitted down to 1% of the step
-* At slow_hot reltol=1e-6 gave the same drift within 0.1 uV a clock, the same
-* gain within 0.01 dB and the same tau within 0.2%, in about twice the time.
-.options method=gear reltol=1e-5 vntol=1e-10 abstol=1e-15 klu
+* tight absolute tolerances and a short step: the drift is microvolts a clock,
+* the OTA input moves by tens of microvolts between states, and the settling
+* tail is fitted down to 1% of the step
+* Against reltol=1e-5, reltol=3e-4 reads the gain within 0.002 dB, vos1 within
+* 2 uV and the tau of both steps within 0.25% at typical, slow_cold and
+* slow_hot, in about half the time. reltol=1e-3 or a 1 ns step saved up to
+* 20 s more but moved the model's SNDR at slow_hot by 0.4 and 0.7 dB.
+.options method=gear reltol=3e-4 vntol=1e-10 abstol=1e-15 klu
 .save v(x1p) v(x1n) v(xdut.g_p) v(xdut.g_n) v(ph2) v(ph2e) v(vdd)
 .tran 0.1n 9.82u 0 0.5n
 

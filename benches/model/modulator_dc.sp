@@ -28,7 +28,7 @@ xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 * the solver settings of benches/modulator_dc.sp
 .options method=trap klu
 .save v(clk) v(bit_out)
-.tran 1n 110u 0 1n
+.tran 5n 110u 0 5n
 
 .control
 run
