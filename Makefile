@@ -112,7 +112,7 @@ cpu-table:
 
 # shortest bench of each block at the crossings of the ranges, outside make test
 # The report is written even when a row fails, and the run's exit status is kept.
-crossings: layout
+crossings: extraction
 	status=0; \
 	$(SIGNOFF) run -j $(JOBS) $(CROSSINGS) --only spec || status=$$?; \
 	$(PYTHON) scripts/crossings_report.py --config $(CROSSINGS) --run $(BUILD)/signoff/crossings --output doc/crossings.rst; \
@@ -120,7 +120,7 @@ crossings: layout
 
 # datasheet curves and tables from the model at slow_hot and typical, outside make test
 FIGURES := $(BUILD)/datasheet
-datasheet-figures: setup layout
+datasheet-figures: setup extraction
 	$(SIGNOFF) sim $(CONFIG) model_sndr --corner slow_hot --out $(FIGURES)/slow_hot
 	$(SIGNOFF) sim $(CONFIG) model_sndr --corner typical --out $(FIGURES)/typical
 	$(SIGNOFF) sim $(CONFIG) integrator1_settling --corner slow_hot --out $(FIGURES)/settling

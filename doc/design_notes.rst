@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Each entry is a failure met while designing, with its cause and its fix.
 Figures are from the schematic at the corner named, each from the
@@ -213,8 +213,10 @@ ota2 reads 0.8896, 0.8895 and 0.8891 V. The bit pattern of a DC input follows
 differences in the states far below the row's resolution, so it does not
 settle with the step, while the ones count moves by one at most.
 
-Both modulator benches now hold the step to 1 ns, as the design plan allows,
-and each ``modulator_dc`` run takes about 1.5 times as long as before.
+Both modulator benches then held the step to 1 ns, as the design plan
+allows, and each ``modulator_dc`` run took about 1.5 times as long. They now
+let it grow to 5 ns, judged against 0.5 ns runs on every figure (see the
+simulation cost of the sign-off below).
 
 Boost leakage at fast and hot
 -----------------------------
@@ -667,6 +669,7 @@ Model fault
   decks and the model at one corner, about 7 minutes, where
   model_agreement reruns two transistor modulators of about 13 minutes
   each.
+
 Simulation cost of the sign-off
 -------------------------------
 
@@ -775,32 +778,20 @@ Mismatch of merged fingers
 Block benches of the first integrator
   ``integrator1_offset`` runs 21 times in a whole sign-off,
   ``integrator1_gain`` 4 times and ``integrator1_settling`` 8 times. The
-  offset deck now reads its drift from clock 16 to clock 20 instead of 16 to
-  32, and the three decks run at looser tolerances: the offset and gain
-  decks at reltol 3e-4 (from 1e-5 and 1e-6), the gain deck with a 20 ns step
-  cap (from 5 ns), and the settling deck at ngspice's default reltol of 1e-3
-  with a 2 ns step cap (from 1e-4 and 0.5 ns). In the gain deck every state
-  is read after 2 us of hold, where no node moves. The offset window is
-  shorter because the drift still decays from the warm-up, and clock 20 is
-  the shortest window whose runs stayed within 0.02 mV. The comparison ran
-  on the merged netlist of the attempt above (``signoff sim
-  signoff/adc.toml BENCH --corner ...``, committed and new decks in scratch
-  copies, 2026-12-27, with the machine loaded by other simulations).
+  offset deck now reads its drift from clock 16 to clock 24 instead of 16 to
+  32, at reltol 1e-4 instead of 1e-5. The gain deck runs at reltol 3e-4
+  (from 1e-6) with a 20 ns step cap (from 5 ns), since every state is read
+  after 2 us of hold, where no node moves. The settling deck runs at
+  ngspice's default reltol of 1e-3 with a 2 ns step cap (from 1e-4 and
+  0.5 ns). The gain and settling decks were compared on the merged netlist
+  of the attempt above (``signoff sim signoff/adc.toml BENCH --corner ...``,
+  committed and new decks in scratch copies, 2026-12-27, with the machine
+  loaded by other simulations).
 
   +------------------------+-----------+-----------+-----------+-----------+----------+
   | Figure                 | Corner    | Committed | New       | Committed | New run  |
   |                        |           |           |           | run       |          |
   +========================+===========+===========+===========+===========+==========+
-  | offset_mv, nominal     | slow_cold | 0.0122    | 0.0191    | 196 s     | 43 s     |
-  +------------------------+-----------+-----------+-----------+-----------+----------+
-  | offset_mv, sample 1    | slow_cold | 0.0434    | 0.0465    | 231 s     | 55 s     |
-  +------------------------+-----------+-----------+-----------+-----------+----------+
-  | offset_mv, sample 2    | slow_cold | 0.0405    | 0.0463    | 249 s     | 45 s     |
-  +------------------------+-----------+-----------+-----------+-----------+----------+
-  | offset_mv, sample 3    | slow_cold | 0.0564    | 0.0606    | 247 s     | 44 s     |
-  +------------------------+-----------+-----------+-----------+-----------+----------+
-  | offset_mv, sample 4    | slow_cold | 0.1542    | 0.1625    | 205 s     | 47 s     |
-  +------------------------+-----------+-----------+-----------+-----------+----------+
   | gain_db, gain_cm_db    | typical   | 71.015,   | 71.013,   | 482 s     | 68 s     |
   |                        |           | 71.641    | 71.641    |           |          |
   +------------------------+-----------+-----------+-----------+-----------+----------+
@@ -827,9 +818,49 @@ Block benches of the first integrator
   +------------------------+-----------+-----------+-----------+-----------+----------+
 
   The gain bench's state span moved by 0.50 mV at most. The largest changes
-  are 0.0084 mV of offset, 0.004 dB of gain, 0.68 ns of settling and 0.54 mV
-  of step, all within the tolerances above. The offset samples 5 to 20 were
-  not compared one by one.
+  are 0.004 dB of gain, 0.68 ns of settling and 0.54 mV of step, all within
+  the tolerances above.
+
+  The offset deck was compared on the netlist that the sign-off uses, at
+  slow_cold, with the first 16 mismatch samples, since a deck change keeps
+  every draw and each sample pairs with its own. The committed deck, reltol
+  1e-5 over 16 clocks, is given in mV, and each other column gives a
+  setting's difference from it in mV (``signoff sim signoff/adc.toml
+  integrator1_offset --corner slow_cold --samples 16`` in scratch copies, and
+  the first column of reltol 3e-4 over 4 clocks from ``bash .ci/run`` on a
+  clean clone of 73c8e05, 2026-12-27).
+
+  =======  =========  =========  =========  =========  =========  =========
+  Sample   1e-5, 16   3e-4, 4    3e-4, 8    3e-4, 16   1e-4, 4    1e-4, 8
+  =======  =========  =========  =========  =========  =========  =========
+  1        +0.0192    +0.0020    -0.0002    -0.0033    +0.0029    -0.0004
+  2        +0.0413    -0.0007    -0.0070    -0.0131    +0.0037    -0.0026
+  3        +0.3593    -0.0169    -0.0259    -0.0324    +0.0030    -0.0060
+  4        +0.3233    +0.0110    +0.0068    +0.0046    +0.0133    +0.0101
+  5        +0.1506    +0.0094    +0.0082    +0.0071    +0.0076    +0.0061
+  6        -0.1245    +0.0184    +0.0139    +0.0104    +0.0153    +0.0110
+  7        +0.0427    +0.0190    +0.0139    +0.0092    +0.0149    +0.0092
+  8        +0.1065    +0.0070    +0.0033    +0.0005    +0.0066    +0.0030
+  9        +0.0947    +0.0099    +0.0058    +0.0031    +0.0082    +0.0044
+  10       +0.3262    +0.0058    +0.0018    -0.0004    +0.0058    +0.0020
+  11       +0.2088    +0.0127    +0.0126    +0.0135    +0.0092    +0.0075
+  12       +0.4206    +0.0415    +0.0209    +0.0046    +0.0396    +0.0188
+  13       +0.3171    +0.0074    +0.0014    -0.0027    +0.0080    +0.0026
+  14       -0.0390    +0.0239    +0.0133    +0.0046    +0.0197    +0.0090
+  15       +0.5269    -0.0079    -0.0113    -0.0124    -0.0050    -0.0088
+  16       -0.3432    -0.0120    -0.0162    -0.0202    -0.0013    -0.0056
+  =======  =========  =========  =========  =========  =========  =========
+
+  Only reltol 1e-4 over 8 clocks kept every sample within 0.02 mV
+  (0.0188 mV at most). reltol 3e-4 moved sample 3 by 0.026 and 0.032 mV
+  over 8 and 16 clocks, and a 4-clock window moved sample 12 by about
+  0.04 mV at either tolerance. Without mismatch the chosen deck reads
+  0.0159 mV against 0.0130 mV. reltol 3e-4 over 4 clocks had first held the
+  nominal run and samples 1 to 4 within 0.0084 mV on the merged netlist, and
+  the clean-clone run of 73c8e05 used it before the sixteen pairs showed the
+  differences. A run of the chosen deck took about 83 s with eight
+  simulations on the machine, against about 57 s for reltol 3e-4 over
+  4 clocks and 3.5 to 4.4 minutes before.
 
   A preset start was tried first and dropped. The cmfb node of each OTA has
   no DC path, so the operating point leaves it near 0 V with the outputs at
@@ -844,3 +875,136 @@ Block benches of the first integrator
   settling step by 16 to 46 mV. Fewer clocks from the rail without presets
   moved the figures too: 8 warm-up clocks gave 67.55 dB of gain at slow_hot
   against 67.84 dB.
+
+Step deck of the model
+  The loop model takes gain1, vos1 and eps1 from one transient,
+  ``benches/model/integrator1_steps.sp``, which a whole sign-off runs five
+  times (``model_sndr`` at slow_hot, ``model_agreement`` at typical and
+  slow_cold, and the planted fault's rerun of ``model_sndr``). It now runs
+  at reltol 3e-4 instead of 1e-5, with its step cap, absolute tolerances and
+  measures unchanged. The tolerances, set before the comparison, were gain1
+  within 0.1 dB, vos1 within 0.02 mV, the fitted time constant of both steps
+  within 2%, the model's SNDR at slow_hot within 0.3 dB and every other
+  parameter unchanged in its printed digits. The runs were ``signoff sim
+  signoff/adc.toml model_sndr --corner NAME`` in scratch copies
+  (2026-12-27), each difference new less committed.
+
+  =========  ===========  ==========  =======================  ===========  =============
+  Corner     gain1        vos1        tau, step_0 and step_1   SNDR         Step deck run
+  =========  ===========  ==========  =======================  ===========  =============
+  typical    -0.0001 dB   +0.0014 mV  -0.01%, -0.02%           +0.352 dB    221 to 110 s
+  slow_cold  -0.0012 dB   +0.0018 mV  -0.25%, +0.23%           -0.805 dB    233 to 126 s
+  slow_hot   -0.0003 dB   +0.0007 mV  +0.01%, -0.22%           -0.256 dB    226 to 98 s
+  =========  ===========  ==========  =======================  ===========  =============
+
+  The other parameters kept every digit. The SNDR is judged at slow_hot
+  alone, and its moves elsewhere are given for reference. Note that the
+  model's SNDR scatters by about 1 dB for changes far inside these
+  tolerances. With vos1 scaled by 0.99 to 1.01 and gain1 by 0.9999 to
+  1.0001 on the committed parameters, ten model runs a corner read 79.88 to
+  80.94 dB at slow_hot, so the 0.3 dB held partly by chance. reltol 1e-3 and
+  a 1 ns step cap held every parameter but moved the SNDR at slow_hot by
+  -0.37 and -0.69 dB, and were not kept.
+
+Step of the modulator benches
+  ``modulator_dc`` and ``modulator_startup`` now let the step grow to 5 ns
+  between edges instead of 1 ns. Each pair below gives a run at a 0.5 ns step
+  cap, then the run at 5 ns, both on the netlist without the shorted dummies.
+  The 0.5 ns runs were ``signoff sim signoff/adc.toml modulator_dc
+  modulator_startup`` in scratch copies with only the ``.tran`` line changed
+  (2026-12-27), and the 5 ns runs are those of ``bash .ci/run`` on a clean
+  clone of 98e0a7d (2026-12-27), which read the same figures as the run of
+  73c8e05.
+
+  ===========  =====  ===========  ==================  ==============  =========
+  Corner       x      Ones         Supply, uA          ota2 CM, mV     Overlap
+  ===========  =====  ===========  ==================  ==============  =========
+  typical      -0.6   38, 38       299.53, 299.53      882.3, 882.5    0, 0
+  typical      0      96, 96       299.66, 299.67      882.4, 882.4    0, 0
+  typical      0.6    154, 154     299.54, 299.52      882.5, 882.3    0, 0
+  slow_cold    -0.6   39, 38       290.91, 290.90      890.0, 890.4    0, 0
+  slow_cold    0      96, 96       291.09, 291.02      890.2, 890.5    0, 0
+  slow_cold    0.6    154, 154     290.92, 290.90      890.1, 890.4    0, 0
+  slow_hot     -0.6   39, 38       297.62, 297.61      887.6, 887.8    0, 0
+  slow_hot     0      97, 96       297.77, 297.76      887.5, 887.7    0, 0
+  slow_hot     0.6    153, 154     297.62, 297.62      887.6, 887.3    0, 0
+  fast_cold    -0.6   38, 38       304.60, 304.63      874.5, 873.5    0, 0
+  fast_cold    0      96, 96       304.79, 304.75      873.6, 873.6    0, 0
+  fast_cold    0.6    154, 153     304.59, 304.62      873.9, 873.6    0, 0
+  ===========  =====  ===========  ==================  ==============  =========
+
+  ===========  ========  ================  ==============  ==============  ==============
+  Corner       Clocks    VREFP peak, nA    VREFP avg, nA   CM1, mV         CM2, mV
+  ===========  ========  ================  ==============  ==============  ==============
+  typical      4, 4      81.7, 83.8        14.4, 14.1      901.6, 901.7    896.4, 896.3
+  slow_cold    3, 3      73.5, 76.0        14.3, 14.1      903.0, 903.0    898.8, 899.4
+  slow_hot     3, 3      73.3, 73.3        5.6, 5.4        903.2, 903.3    897.5, 897.6
+  fast_cold    4, 4      89.1, 91.2        14.5, 14.2      899.9, 900.0    894.1, 892.5
+  ===========  ========  ================  ==============  ==============  ==============
+
+  Every figure is within its tolerance: the ones counts differ by one at
+  most, the supply current by 0.07 uA, the lowest input common mode of ota2
+  by 1.0 mV, the VREFP current by 2.5 nA and the final common modes by
+  1.7 mV, the start-up clocks are equal and the reference selects never
+  overlap. The same comparison on the merged netlist of the attempt above
+  held as well. The 0.5 ns runs took about 22 to 64 minutes each and the
+  5 ns runs 5 to 7 minutes, on a machine loaded by other simulations for the
+  former.
+
+  Looser solver tolerances on top of the 5 ns step were tried on the merged
+  netlist and dropped. With reltol 2e-3, abstol 1e-10 and chgtol 1e-13 a
+  20 us run took 141 s against 213 s, but at slow_hot, x = -0.6 the lowest
+  input common mode of ota2 read 868.6 mV against 887.9 mV at 5 ns alone,
+  and at typical, x = -0.6 the ones count read 40 against 38.
+
+Offset samples on the new netlist
+  The offset row's 20 samples on the netlist without the shorted dummies are
+  a new set of draws. Both sets are given below, Magic's netlist with the
+  committed deck from ``signoff sim signoff/adc.toml integrator1_offset
+  --corner slow_cold --samples 20`` in a clone of 6941c12 (2026-12-27,
+  which read the figures of the clean-clone run of 0f19f06), and the new
+  netlist with the new deck from ``bash .ci/run`` on a clean clone of
+  98e0a7d (2026-12-27). This new set is the offset rows' evidence from now
+  on. Without mismatch the two read 0.0130 and 0.0159 mV, within the
+  0.02 mV of the tolerances.
+
+  ========  ====================  ====================
+  Sample    Before, mV            Now, mV
+  ========  ====================  ====================
+  1         +0.362                +0.019
+  2         +0.249                +0.039
+  3         -0.087                +0.353
+  4         +0.202                +0.333
+  5         +0.090                +0.157
+  6         +0.148                -0.113
+  7         +0.019                +0.052
+  8         +0.031                +0.109
+  9         +0.111                +0.099
+  10        +0.115                +0.328
+  11        -0.360                +0.216
+  12        -0.224                +0.439
+  13        -0.051                +0.320
+  14        +0.023                -0.030
+  15        +0.045                +0.518
+  16        +0.283                -0.349
+  17        -0.059                +0.003
+  18        +0.122                +0.257
+  19        -0.042                +0.419
+  20        +0.004                +0.106
+  ========  ====================  ====================
+
+  The new set spans -0.349 to +0.518 mV, inside the 1 mV row, with a mean of
+  +0.164 mV and a standard deviation of 0.212 mV, against -0.360 to
+  +0.362 mV, +0.049 mV and 0.168 mV before. Eight samples lie outside the
+  0.3 mV stretch row, against 2 before. The two means differ by about twice
+  their standard error, and the committed deck on the new netlist read the
+  same first 16 samples within 0.019 mV (the table above), so the shift
+  comes from the new draws.
+
+Result
+  ``bash .ci/run`` on a clean clone of 98e0a7d (8 cores, empty HOME,
+  2026-12-27) spent 155.2 CPU-minutes of simulation, against about 360 on a
+  clean clone of 6941c12, and took 25 min 46 s. The twelve ``modulator_dc``
+  runs took 69.6 CPU-minutes, the 21 offset runs 28.5, the two
+  ``model_agreement`` runs 16.6 and the rest 40.5. The README gives the
+  table of every bench from ``make cpu-table``.

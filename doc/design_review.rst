@@ -228,10 +228,9 @@ Layout and model review
        README.
      - ``make test`` on a clean clone.
      - ``bash .ci/run`` on a clean clone of 0f19f06 (2026-12-27) took
-       71 min 25 s on 8 cores; the adc configuration's spec check took
-       3572 s, with the model benches about 398 CPU-minutes of simulation,
-       180 of them the twelve ``modulator_dc`` runs at a 1 ns step on the
-       extraction. Not met, listed in ``signoff/pending``.
+       71 min 25 s on 8 cores, about 398 CPU-minutes of simulation. After
+       the changes of the simulation cost review below, a clean clone of
+       98e0a7d took 25 min 46 s and 155.2 CPU-minutes (2026-12-27). Met.
 
 Findings while building the model and the decimator
 ---------------------------------------------------
@@ -269,6 +268,76 @@ Findings while building the model and the decimator
      - No violations, setup slack 369.8 ns, hold slack 0.26 ns at the worse
        corner (``signoff sim signoff/adc.toml decimator_flow``,
        2026-12-26). Met.
+
+Simulation cost review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - A budget of 200 CPU-minutes that spends all of it on today's rows,
+       with three more sets of rows still to come.
+     - serious
+     - Today's rows are held to 165 CPU-minutes. The modulator benches let
+       the step grow to 5 ns between edges, the block benches and the
+       model's step deck run at looser tolerances over no more clocks than
+       their figures need, and the first integrator is simulated from
+       Magic's extraction without its 56 shorted dummies. Merging the
+       parallel fingers was tried and dropped (design notes).
+     - ``make cpu-table`` on the run folders of a clean-clone
+       ``bash .ci/run``, shown in the README.
+     - 155.2 CPU-minutes of simulation in ``bash .ci/run`` on a clean
+       clone of 98e0a7d (2026-12-27, 8 cores), against about 360 on a
+       clean clone of 6941c12. Met.
+   * - A larger step accepted on the ones count, which moves by one at most
+       whatever the step.
+     - serious
+     - The 5 ns step is accepted only because every figure that
+       ``modulator_dc`` and ``modulator_startup`` print stayed within
+       tolerances written before the comparison, against runs at a 0.5 ns
+       step cap, at every corner and x value.
+     - The comparison tables in the design notes (simulation cost of the
+       sign-off).
+     - Ones within one count, supply current within 0.07 uA, lowest
+       input common mode of ota2 within 1.0 mV, no reference overlap,
+       start-up clocks equal, VREFP current within 2.5 nA and final common
+       modes within 1.7 mV (0.5 ns runs of ``signoff sim`` in scratch
+       copies against ``bash .ci/run`` on a clean clone of 98e0a7d,
+       2026-12-27). Met.
+   * - A merged extraction hands out new mismatch draws, so no offset sample
+       pairs with its old one.
+     - serious
+     - The offset without mismatch is compared within 0.02 mV, and both
+       20-sample sets are recorded. The merge itself was dropped, because
+       the kit scales the threshold shift of a device by its whole width:
+       one half of the input pair, 2000 samples each way, spread 0.935 ±
+       0.021 times as much merged as in fingers, and the gain moved by up to
+       0.28 dB. Dropping the shorted dummies renumbers the devices, so the
+       20 samples are a new set there too, and that set is the offset rows'
+       evidence from then on.
+     - ``make merged-fingers`` (outside ``make test``); the offset rows.
+     - Without mismatch 0.0130 mV before and 0.0159 mV now. The 20
+       samples read -0.360 to +0.362 mV before (``signoff sim`` in a clone of
+       6941c12) and -0.349 to +0.518 mV now (``bash .ci/run`` on a clean
+       clone of 98e0a7d, 2026-12-27), inside the 1 mV row. The stretch row
+       is missed by eight samples against two before. Met.
+   * - Wall time: the configurations ran one after another, and the locked
+       row order did not yet start the longest runs first.
+     - serious
+     - The locked rows come longest first, and so do the project's own rows
+       in ``signoff/adc.toml``. ``make signoff`` runs the configurations
+       side by side, each small one on one core and the adc configuration on
+       the rest. ``ci-time`` stays in ``signoff/pending`` while a clean-clone
+       run exceeds 30 minutes.
+     - The clean-clone ``bash .ci/run`` time in the README.
+     - ``bash .ci/run`` took 25 min 46 s on a clean clone of 98e0a7d and
+       26 min 51 s on one of 73c8e05, with 8 cores (2026-12-27). Met.
 
 Cases that held
 ---------------
