@@ -46,7 +46,7 @@ $(LAYOUT)/integrator1.gds: $(LAYOUT)/devices/done layout/integrator1.py $(CIRCUI
 	$(KLAYOUT_PYTHON) layout/integrator1.py --devices $(LAYOUT)/devices --output $@
 
 # Extract with the configuration's own netlist cleared, since that is the file made here
-$(LAYOUT)/integrator1.extracted.spice: $(LAYOUT)/integrator1.gds scripts/prune_extraction.py
+$(LAYOUT)/integrator1.extracted.spice: $(LAYOUT)/integrator1.gds scripts/prune_extraction.py scripts/model_parameters.py
 	$(SIGNOFF) extract -D integrator1_extracted= --out $(BUILD)/extraction --to $(BUILD)/extraction signoff/integrator1.toml integrator1
 	$(PYTHON) scripts/prune_extraction.py $(BUILD)/extraction/integrator1.spice --output $@
 

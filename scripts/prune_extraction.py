@@ -3,16 +3,14 @@
 
 import argparse
 import pathlib
-import re
 import sys
+
+import model_parameters
 
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 CAPACITOR_MODELS = ("sky130_fd_pr__cap_mim_m3_1",)
 MOS_PARAMETERS = {"w", "l", "ad", "as", "pd", "ps"}
 CAPACITOR_PARAMETERS = {"w", "l"}
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -20,11 +18,10 @@ class NetlistError(Exception):
 
 
 def spice_number(text, where):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise NetlistError(f"{where}: '{text}' is not a number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return model_parameters.spice_number(text)
+    except model_parameters.ParameterError:
+        raise NetlistError(f"{where}: '{text}' is not a number") from None
 
 
 def check_parameters(words, allowed, where):
