@@ -93,6 +93,12 @@ input common mode                   0.9 V
 bias current                        10 µA
 =================================== ================= =======================
 
+At 1.98 V every 1.8 V transistor runs 30 mV past the range in which the kit's
+models are valid (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
+FET, section "Operating Voltages where SPICE models are valid": VDS and VGS
+0 to 1.95 V, VBS +0.3 to -1.95 V). Figures at fast, 1.98 V are simulated
+30 mV outside that range.
+
 The references may be applied before the supply. The VREFP switches sit in an
 n-well tied to VREFP, so no p+ diffusion on VREFP is forward-biased while vdd
 is low, and the island is not powered through the reference pin. With vdd
