@@ -24,7 +24,7 @@ xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 
 * trapezoidal steps and the KLU solver, for the time of the whole sign-off
 .options method=trap klu
-.save v(vdd) v(clk) v(bit_out) i(vdd) v(xmod.xint1.selp) v(xmod.xint1.seln) v(xmod.xint2.g_p) v(xmod.xint2.g_n)
+.save all
 * Let the step grow to 5 ns between edges. Every figure of this deck and of
 * modulator_startup agreed with runs at 0.5 ns at every corner and x value.
 .tran 5n 110u 0 5n
@@ -32,6 +32,10 @@ xmod vdd 0 inp inn vrefp vrefn ibias clk bit_out modulator
 .control
 run
 wrdata bitstream.dat v(clk) v(bit_out)
+
+* every node for the device voltages, removed by the post script
+set filetype=binary
+write run.raw
 
 * average supply current over the 192 counted clocks
 meas tran idd_avg avg i(vdd) from=15.92u to=109.67u

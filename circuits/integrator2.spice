@@ -52,8 +52,10 @@ XCi2n_6 ci_n outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCi2n_7 ci_n outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCi2n_8 ci_n outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCi2n_9 ci_n outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMN_ci_p ci_p ph1 s_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 V node, 1 kohm in series with 1.85 pF
-XMN_ci_n ci_n ph1 s_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the p side
+* Ci2 opens on the early phase, two inverters ahead of the Cd2 reference
+* switches, so their turn-off charge stays on the Cd2 plates instead of Ci2.
+XMN_ci_p ci_p ph1e s_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 V node, 1 kohm in series with 1.85 pF
+XMN_ci_n ci_n ph1e s_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the p side
 
 * unity-gain switches store the OTA offset in ph2
 * They open on the early phase with the summing node. Their boost is referred to
