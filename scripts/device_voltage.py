@@ -233,6 +233,22 @@ def ranked(pairs, values, times, count):
     return result
 
 
+def block_of(device):
+    """The instance under the top level that holds a device, xmod.xint1 for instance."""
+    parts = device.split(".")
+    return ".".join(parts[:2]) if len(parts) > 2 else parts[0]
+
+
+def by_block(pairs, values, times):
+    """The largest judged pair in each block."""
+    best = {}
+    for index in np.argsort(-values):
+        block = block_of(pairs[index][2])
+        if block not in best:
+            best[block] = Extreme(float(values[index]), pairs[index][2], pairs[index][3], float(times[index]))
+    return best
+
+
 def device_figures(directory, raw):
     """Judged pairs, reverse junctions and forward junctions, each ranked by device."""
     subcircuits, top = read_netlists([directory / name for name in NETLIST_FILES])
@@ -246,13 +262,15 @@ def device_figures(directory, raw):
     for pairs, absolute in ((judged, True), (reverse, False), (forward, False)):
         values, times = largest(raw, pairs, absolute)
         results.append(ranked(pairs, values, times, REPORTED_DEVICES))
-    return results
+        if absolute:
+            blocks = by_block(pairs, values, times)
+    return results + [blocks]
 
 
 def print_device_figures(results, vdd):
-    judged, reverse, forward = results
+    judged, reverse, forward, blocks = results
     for title, entries in (("terminal pairs", judged), ("reverse junctions", reverse),
-                           ("forward junctions", forward)):
+                           ("forward junctions", forward), ("terminal pair of each block", blocks.values())):
         print(f"largest {title}:")
         for entry in entries:
             print(f"  {entry.device} {entry.pair} {entry.value:.4f} V at {entry.time * 1e6:.4f} us")
