@@ -144,6 +144,13 @@ def test_raw_without_data_line_fails(tmp_path):
     assert_fails(run_script(folder), "no 'Binary:' line")
 
 
+def test_ascii_raw_fails(tmp_path):
+    folder = case_folder(tmp_path)
+    text = (folder / "run.raw").read_bytes()
+    (folder / "run.raw").write_bytes(text[:text.index(b"Binary:")] + b"Values:\n 0 0.0\n")
+    assert_fails(run_script(folder), "ASCII raw file")
+
+
 def test_missing_netlist_fails(tmp_path):
     folder = case_folder(tmp_path)
     (folder / "cells.spice").unlink()
@@ -180,7 +187,8 @@ def test_ngspice_raw_round_trip(tmp_path):
     deck = tmp_path / "round_trip.sp"
     deck.write_text("""raw round trip
 .subckt half in out
-r1 in out 1k
+r1 in inner 500
+r3 inner out 500
 r2 out 0 1k
 .ends half
 vin top 0 pwl(0 0 10n 1.5)
@@ -197,9 +205,9 @@ write run.raw
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
 
     raw = spice_raw.RawFile(tmp_path / "run.raw")
-    assert raw.has("xh.out") or raw.has("mid")
     top = raw.column("top")
     middle = raw.column("mid")
+    assert np.allclose(raw.column("xh.inner"), 0.75 * top, atol=1e-6)
     assert top[-1] == pytest.approx(1.5, abs=1e-6)
     assert np.allclose(middle, top / 2, atol=1e-6)
     assert np.allclose(top, 1.5 * raw.time / 10e-9, atol=1e-6)
@@ -263,3 +271,29 @@ def test_decision_errors_against_state_sign():
     assert [entry[0] for entry in wrong] == [loop_timing.SETTLING_DECISIONS + 1]
     assert small == 1
     assert nearest == pytest.approx(0.5e-3, rel=1e-3)
+
+
+FIGURES_SCRIPT = ROOT / "scripts" / "modulator_figures.py"
+
+
+def run_figures(folder, bench):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(FIGURES_SCRIPT), bench, "--dir", str(folder), "--vdd", str(VDD),
+                             "--x", "0.5"], capture_output=True, text=True, env=environment, timeout=60)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_startup_post_prints_device_figures(tmp_path):
+    result = run_figures(case_folder(tmp_path), "startup")
+    assert result.returncode == 0
+    assert figures(result.stdout)["device_voltage_over_vdd_v"] == pytest.approx(1.0, abs=1e-6)
+    assert not (tmp_path / "run.raw").exists()
+
+
+def test_dc_post_without_bitstream_fails(tmp_path):
+    folder = case_folder(tmp_path)
+    result = run_figures(folder, "dc")
+    assert result.returncode != 0
+    assert "bitstream.dat is missing" in result.stderr
+    assert "device_voltage_over_vdd_v" not in result.stdout
