@@ -21,9 +21,20 @@ XCd2n_1 s_n cd_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to Cd2p
 XMN_sh_d cd_p ph2 cd_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 V swing at the plates, small device enough for 0.2 pF
 XMP_sh_d cd_p ph2b cd_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the gate
 
+* late rise of the early phase
+* ph2e and ph2 together close the resets and unity-gain switches only once ph2
+* has risen, 1 to 2 ns after ph2e. That keeps X2 for the comparator while it
+* resolves the strobe, and they still open on the fall of ph2e.
+XMN_l1 ph2lb ph2e nl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the two-high stack
+XMN_l2 nl ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the two-high stack
+XMP_l1 ph2lb ph2e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP_l2 ph2lb ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN_li ph2l ph2lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two resets and two boost drivers
+XMP_li ph2l ph2lb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * reset summing nodes to vrefn, opened early for bottom-plate sampling
-XMN_rst_p s_p ph2e vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low charge injection
-XMN_rst_n s_n ph2e vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the p side
+XMN_rst_p s_p ph2l vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low charge injection
+XMN_rst_n s_n ph2l vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the p side
 
 * offset storage capacitors
 XCoffp_1 g_p s_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ equal to Cs2
@@ -61,8 +72,8 @@ XMN_ci_n ci_n ph1e s_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * They open on the early phase with the summing node. Their boost is referred to
 * vrefn, since both terminals sit at the common mode, so no input current flows
 * into the OTA output or Coff when they switch.
-xug_p vdd vss outp g_p ph2e vrefn boosted_switch
-xug_n vdd vss outn g_n ph2e vrefn boosted_switch
+xug_p vdd vss outp g_p ph2l vrefn boosted_switch
+xug_n vdd vss outn g_n ph2l vrefn boosted_switch
 
 * OTA, inverting input on the p-side summing node
 xota vdd vss g_n g_p outp outn cmfb vbn vbp vbnc vbpc ota2

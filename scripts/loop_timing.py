@@ -22,7 +22,7 @@ PHASE1_GATES = (
 )
 PHASE2_GATES = (
     ("xmod.ph2",),
-    ("xmod.ph2e",),
+    ("xmod.xint2.ph2l",),
     ("xmod.xint1.selp", "xmod.xint1.seln"),
     ("xmod.xint2.xug_p.gate",),
     ("xmod.xint2.xug_n.gate",),
