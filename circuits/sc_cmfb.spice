@@ -26,14 +26,14 @@ XMBbp bnp pha vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.14
 XMBbn bnn pha vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMBap
 
 * Top plates to the outputs on phb
-XMTpn1 tpp phb outp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, 0.14 MOhm at 0.9 V, ss 0 C
-XMTpp1 tpp phbb outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet width, the conducting half at ss 0 C
-XMTpn2 tpn phb outp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMTpn1
-XMTpp2 tpn phbb outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMTpp1
-XMTnn1 tnp phb outn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMTpn1
-XMTnp1 tnp phbb outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMTpp1
-XMTnn2 tnn phb outn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMTpn1
-XMTnp2 tnn phbb outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMTpp1
+XMTpn1 tpp phb outp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8.8 kOhm at most at 50 uA from 0.65 to 1.15 V, ss 0 C
+XMTpp1 tpp phbb outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet width, the conducting half at ss 0 C
+XMTpn2 tpn phb outp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMTpn1
+XMTpp2 tpn phbb outp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMTpp1
+XMTnn1 tnp phb outn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMTpn1
+XMTnp1 tnp phbb outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMTpp1
+XMTnn2 tnn phb outn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMTpn1
+XMTnp2 tnn phbb outn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMTpp1
 
 * Bottom plates to cmfb on phb
 XMCap bpp phb cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small for little injection into cmfb, 0.11 MOhm at ss 0 C
