@@ -26,11 +26,17 @@ Rpfet ramp a_pfet 1k
 XMpfet a_pfet 0 b_pfet a_pfet sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ipfet b_pfet 0 50u
 
-* transmission gate
+* CMFB output transmission gate, sized as XMTpn1 and XMTpp1 of sc_cmfb
 Rtg ramp a_tg 1k
 XMtgn a_tg vdd b_tg 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtgp a_tg 0 b_tg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Itg b_tg 0 50u
+
+* Cd2 plate short, sized as XMN_sh_d and XMP_sh_d of integrator2
+Rshort ramp a_short 1k
+XMshortn a_short vdd b_short 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMshortp a_short 0 b_short vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ishort b_short 0 50u
 
 * input levels for the sampling test, one a clock after a warm-up clock at 0.9 V
 Vlevel level 0 pwl(0 0.9 255.00n 0.9 256.00n 0.6 743.28n 0.6 744.28n 0.7 1231.56n 0.7 1232.56n 0.8 1719.84n 0.8 1720.84n 0.9 2208.12n 0.9 2209.12n 1.0 2696.40n 1.0 2697.40n 1.1 3184.68n 1.1 3185.68n 1.2)
@@ -76,7 +82,11 @@ XCkickhighd b_high plate_high sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 Rvrefnhigh vrefn_source vrefn_high 1k
 XMplatehigh plate_high early vrefn_high 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.tran 0.05n 8.6u
+* tighten the tolerance instead of capping the step at 0.05 ns
+* At ngspice's default reltol the held samples carried up to 22 uV of solver error,
+* 85.8 dB of linearity at fast_cold where reltol 1e-7 reads 97.0 dB.
+.options reltol=1e-6
+.tran 0.05n 8.6u 0 0.2n
 
 .control
 run
@@ -89,9 +99,11 @@ let ron_boot = (v(a_boot)-v(b_boot))/50e-6
 let ron_nfet = (v(a_nfet)-v(b_nfet))/50e-6
 let ron_pfet = (v(a_pfet)-v(b_pfet))/50e-6
 let ron_tg = (v(a_tg)-v(b_tg))/50e-6
+let ron_short = (v(a_short)-v(b_short))/50e-6
 let ron_boosted = (v(a_boosted)-v(b_boosted))/50e-6
 let ron_bootstrap_max_ohm = 0
 let ron_tg_max_ohm = 0
+let ron_cd2_short_max_ohm = 0
 let ron_boosted_max_ohm = 0
 
 * take the largest resistance of each switch over the levels where it is used
@@ -119,6 +131,15 @@ while level < 1.2501
       let failed = 1
     end
     let ron_boosted_max_ohm = max(ron_boosted_max_ohm, found)
+  end
+  if level > 0.5999 and level < 1.2001
+    let found = -1
+    meas tran found find ron_short when v(a_short)=$&level cross=1
+    if found < 0
+      echo ERROR: Cd2 plate short level $&level V not found
+      let failed = 1
+    end
+    let ron_cd2_short_max_ohm = max(ron_cd2_short_max_ohm, found)
   end
   let level = level + 0.05
 end
@@ -334,6 +355,7 @@ let max_terminal_v = max(max_terminal_v, vecmax(abs(v(xboosted.gate) - v(b_boost
 * print figures
 if failed = 0
   print ron_bootstrap_max_ohm ron_boosted_max_ohm ron_nfet_0v6_ohm ron_pfet_1v2_ohm ron_tg_max_ohm ron_tg_0v9_ohm
+  print ron_cd2_short_max_ohm
   print boot_overdrive_0v55_v boot_overdrive_1v25_v boot_turn_on_ns boot_turn_off_ns max_terminal_v
   print sampling_inl_uv sampling_linearity_db sampling_gain
   print turnoff_kick_0v6_mv turnoff_kick_1v2_mv turnoff_kick_difference_mv
