@@ -6,14 +6,16 @@ rclk clk_src clk 1k
 
 xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
 
-* estimated switch-gate loads
-cl1 ph1 0 150f
-cl1b ph1b 0 100f
-cl1e ph1e 0 150f
+* estimated switch-gate loads and the wiring of each phase line
+* The wiring is integrator1's extracted share to vss, vdd, references and bias lines,
+* integrator2's and the comparator's own estimates and the runs between blocks.
+cl1 ph1 0 525f
+cl1b ph1b 0 325f
+cl1e ph1e 0 445f
 cl1eb ph1eb 0 50f
-cl2 ph2 0 150f
-cl2b ph2b 0 100f
-cl2e ph2e 0 150f
+cl2 ph2 0 525f
+cl2b ph2b 0 225f
+cl2e ph2e 0 330f
 cl2eb ph2eb 0 50f
 
 .tran 0.05n 1.5u

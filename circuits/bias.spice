@@ -29,4 +29,17 @@ XMN_n nn2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.
 * Decouple the bias lines against switched-capacitor kicks
 XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF, about three times the tail gate load
 XCvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF beside about 4 pF of PMOS source gates
+
+* wire loads scaled from integrator1's extraction
+* Each net carries 0.25 fF for every um of device width on it, the ratio of the first
+* OTA's inner nets (260 fF to vss, vdd, references and bias lines over 1040 um).
+cw_ibias ibias vss 4f
+cw_pref pref vss 12f
+cw_vbp vbp vss 29f
+cw_vbpc vbpc vss 15f
+cw_nnc nnc vss 12f
+cw_vbnc vbnc vss 6f
+cw_nn1 nn1 vss 12f
+cw_vbn vbn vss 7f
+cw_nn2 nn2 vss 3f
 .ends bias

@@ -86,4 +86,41 @@ XMN_f2c f2c f2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.8 ad=0.145 as=0.145 pd
 XMP_f2c f2c f2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_f2d fb2 f2c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP_f2d fb2 f2c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads scaled from integrator1's extraction
+* Each net carries 1.6 fF for every device terminal on it, as in the comparator. The
+* runs of the phases to the other blocks are in the modulator.
+cw_clk clk vss 3f
+cw_clkb clkb vss 10f
+cw_clkt clkt vss 6f
+cw_n1 n1 vss 8f
+cw_n1s n1s vss 3f
+cw_n2 n2 vss 8f
+cw_n2s n2s vss 3f
+cw_m1 m1 vss 10f
+cw_m2 m2 vss 6f
+cw_m3 m3 vss 6f
+cw_m4 m4 vss 10f
+cw_ph1b_int ph1b_int vss 6f
+cw_f1a f1a vss 6f
+cw_f1b f1b vss 6f
+cw_f1c f1c vss 6f
+cw_fb1 fb1 vss 6f
+cw_k1 k1 vss 10f
+cw_k2 k2 vss 6f
+cw_k3 k3 vss 6f
+cw_k4 k4 vss 10f
+cw_ph2b_int ph2b_int vss 6f
+cw_f2a f2a vss 6f
+cw_f2b f2b vss 6f
+cw_f2c f2c vss 6f
+cw_fb2 fb2 vss 6f
+cw_ph1 ph1 vss 6f
+cw_ph1b ph1b vss 3f
+cw_ph1e ph1e vss 6f
+cw_ph1eb ph1eb vss 3f
+cw_ph2 ph2 vss 6f
+cw_ph2b ph2b vss 3f
+cw_ph2e ph2e vss 6f
+cw_ph2eb ph2eb vss 3f
 .ends clock_generator

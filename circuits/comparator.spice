@@ -72,4 +72,35 @@ XMd4n delay4 delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.1
 XMreadyp ready delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; drives the reference select gates
 XMreadyn ready delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the reference select gates
 
+* wire loads scaled from integrator1's extraction
+* Each net carries 1.6 fF for every device terminal on it, the ratio of the DAC's and
+* switch drivers' nets in integrator1 (420 fF to vss, vdd, references and bias lines
+* over 260 terminals).
+cw_inp inp vss 2f
+cw_inn inn vss 2f
+cw_clk clk vss 8f
+cw_tail tail vss 5f
+cw_left left vss 5f
+cw_right right vss 5f
+cw_outl outl vss 11f
+cw_outr outr vss 11f
+cw_fall_l fall_l vss 10f
+cw_fall_r fall_r vss 10f
+cw_set_n set_n vss 6f
+cw_reset_n reset_n vss 6f
+cw_q q vss 11f
+cw_qn qn vss 11f
+cw_qstack qstack vss 3f
+cw_qnstack qnstack vss 3f
+cw_ybstack ybstack vss 3f
+cw_ystack ystack vss 3f
+cw_y y vss 8f
+cw_yb yb vss 8f
+cw_separated_n separated_n vss 8f
+cw_sepstack sepstack vss 3f
+cw_delay1 delay1 vss 6f
+cw_delay2 delay2 vss 6f
+cw_delay3 delay3 vss 6f
+cw_delay4 delay4 vss 6f
+cw_ready ready vss 3f
 .ends

@@ -72,17 +72,35 @@ XMN_rb ph1b_ref ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMP_rb ph1b_ref ph1 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on vrefp, its well on vrefp
 xcmfb vdd vss outp outn cmfb vbn vrefp vrefn ph1 ph1b_ref ph2 ph2b sc_cmfb
 
-* estimated wire and bottom-plate loads
-cw_sp s_p vss 20f
-cw_sn s_n vss 20f
-cw_csp inp vss 20f
-cw_csn inn vss 20f
-cw_cdp cd_p vss 10f
-cw_cdn cd_n vss 10f
-cw_cip ci_p vss 10f
-cw_cin ci_n vss 10f
-cw_gp g_p vss 10f
-cw_gn g_n vss 10f
-cw_op outp vss 60f
-cw_on outn vss 60f
+* wire loads scaled from integrator1's extraction
+* Each net carries what the net with the same job in the drawn integrator1 has to
+* vss, vdd, the references and the bias lines, since the second integrator is built
+* from the same switches, DAC and CMFB and its tracks would run the same width.
+cw_sp s_p vss 195f
+cw_sn s_n vss 195f
+cw_csp inp vss 150f
+cw_csn inn vss 150f
+cw_cdp cd_p vss 150f
+cw_cdn cd_n vss 150f
+cw_cip ci_p vss 190f
+cw_cin ci_n vss 190f
+cw_gp g_p vss 190f
+cw_gn g_n vss 190f
+cw_op outp vss 265f
+cw_on outn vss 265f
+cw_cmfb cmfb vss 150f
+cw_selp selp vss 40f
+cw_seln seln vss 40f
+cw_ph1bref ph1b_ref vss 65f
+cw_ph1 ph1 vss 75f
+cw_ph1e ph1e vss 20f
+cw_ph2 ph2 vss 115f
+cw_ph2b ph2b vss 35f
+cw_ph2e ph2e vss 90f
+cw_y y vss 20f
+cw_yb yb vss 20f
+cw_vbn vbn vss 145f
+cw_vbp vbp vss 95f
+cw_vbnc vbnc vss 60f
+cw_vbpc vbpc vss 60f
 .ends integrator2

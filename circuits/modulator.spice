@@ -18,24 +18,29 @@ XMP_b1 y_buf y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMN_b2 bit_out y_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the decimator input and pin
 XMP_b2 bit_out y_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the decimator input and pin
 
-* estimated wire loads between blocks
-cw_x1p x1p vss 30f
-cw_x1n x1n vss 30f
-cw_x2p x2p vss 30f
-cw_x2n x2n vss 30f
-cw_y y vss 20f
-cw_yb yb vss 20f
-cw_ready ready vss 20f
-cw_ph1 ph1 vss 50f
-cw_ph1b ph1b vss 50f
-cw_ph1e ph1e vss 50f
-cw_ph1eb ph1eb vss 20f
-cw_ph2 ph2 vss 50f
-cw_ph2b ph2b vss 50f
-cw_ph2e ph2e vss 50f
-cw_ph2eb ph2eb vss 20f
-cw_vbn vbn vss 20f
-cw_vbp vbp vss 20f
-cw_vbnc vbnc vss 20f
-cw_vbpc vbpc vss 20f
+* wire loads between blocks, scaled from integrator1's extraction
+* Each run is taken as one track across integrator1's width for every block it
+* reaches, at what that block's own track of the same kind has to vss, vdd, the
+* references and the bias lines: 190 fF for a shielded analog track (g, s and ci),
+* 92 fF for a phase line (mean of ph1, ph1e and ph2), and the net itself for y, yb,
+* ready and the bias lines. ph1eb and ph2eb reach no block.
+cw_x1p x1p vss 190f
+cw_x1n x1n vss 190f
+cw_x2p x2p vss 190f
+cw_x2n x2n vss 190f
+cw_y y vss 35f
+cw_yb yb vss 35f
+cw_ready ready vss 65f
+cw_ph1 ph1 vss 185f
+cw_ph1b ph1b vss 185f
+cw_ph1e ph1e vss 185f
+cw_ph2 ph2 vss 185f
+cw_ph2b ph2b vss 90f
+cw_ph2e ph2e vss 90f
+cw_vbn vbn vss 285f
+cw_vbp vbp vss 190f
+cw_vbnc vbnc vss 120f
+cw_vbpc vbpc vss 120f
+cw_ybuf y_buf vss 6f
+cw_bitout bit_out vss 3f
 .ends modulator
