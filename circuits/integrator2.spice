@@ -18,8 +18,8 @@ XCs2n_3 s_n inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdac vdd vss vrefp vrefn y yb ph1e vdd cd_p cd_n selp seln reference_dac
 XCd2p_1 s_p cd_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cs2/3 for b2 = a2/3
 XCd2n_1 s_n cd_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to Cd2p
-XMN_sh_d cd_p ph2 cd_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 V swing at the plates, small device enough for 0.2 pF
-XMP_sh_d cd_p ph2b cd_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet half of the gate
+XMN_sh_d cd_p ph2 cd_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plates at 0.6 to 1.2 V, within 10 kohm at slow_cold
+XMP_sh_d cd_p ph2b cd_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, the conducting half near 1.2 V
 
 * late rise of the early phase
 * ph2e and ph2 together close the resets and unity-gain switches only once ph2
@@ -29,8 +29,8 @@ XMN_l1 ph2lb ph2e nl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XMN_l2 nl ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ doubled for the two-high stack
 XMP_l1 ph2lb ph2e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP_l2 ph2lb ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN_li ph2l ph2lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two resets and two boost drivers
-XMP_li ph2l ph2lb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_li ph2l ph2lb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two resets, two boost drivers and their track
+XMP_li ph2l ph2lb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset summing nodes to vrefn, opened early for bottom-plate sampling
 XMN_rst_p s_p ph2l vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low charge injection
@@ -85,17 +85,38 @@ XMN_rb ph1b_ref ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMP_rb ph1b_ref ph1 vrefp vrefp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on vrefp, its well on vrefp
 xcmfb vdd vss outp outn cmfb vbn vrefp vrefn ph1 ph1b_ref ph2 ph2b sc_cmfb
 
-* estimated wire and bottom-plate loads
-cw_sp s_p vss 20f
-cw_sn s_n vss 20f
-cw_csp inp vss 20f
-cw_csn inn vss 20f
-cw_cdp cd_p vss 10f
-cw_cdn cd_n vss 10f
-cw_cip ci_p vss 10f
-cw_cin ci_n vss 10f
-cw_gp g_p vss 10f
-cw_gn g_n vss 10f
-cw_op outp vss 60f
-cw_on outn vss 60f
+* wire loads scaled from integrator1's extraction
+* Each net carries what the net with the same job in the drawn integrator1 has to
+* vss, vdd, the references and the bias lines, since the second integrator is built
+* from the same switches, DAC and CMFB and its tracks would run the same width.
+cw_sp s_p vss 195f
+cw_sn s_n vss 195f
+cw_csp inp vss 150f
+cw_csn inn vss 150f
+cw_cdp cd_p vss 150f
+cw_cdn cd_n vss 150f
+cw_cip ci_p vss 190f
+cw_cin ci_n vss 190f
+cw_gp g_p vss 190f
+cw_gn g_n vss 190f
+cw_op outp vss 265f
+cw_on outn vss 265f
+cw_cmfb cmfb vss 150f
+cw_selp selp vss 40f
+cw_seln seln vss 40f
+cw_ph1bref ph1b_ref vss 65f
+cw_ph1 ph1 vss 75f
+cw_ph1e ph1e vss 23f
+cw_ph2 ph2 vss 115f
+cw_ph2b ph2b vss 35f
+cw_ph2e ph2e vss 3f
+cw_ph2l ph2l vss 90f
+cw_ph2lb ph2lb vss 8f
+cw_nl nl vss 3f
+cw_y y vss 20f
+cw_yb yb vss 20f
+cw_vbn vbn vss 145f
+cw_vbp vbp vss 95f
+cw_vbnc vbnc vss 60f
+cw_vbpc vbpc vss 60f
 .ends integrator2
