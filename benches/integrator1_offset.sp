@@ -15,14 +15,57 @@ vinp inp_src 0 1.2
 rinp inp_src inp 1k
 vinn inn_src 0 0.6
 rinn inn_src inn 1k
-vy y 0 {vdd}
-vyb yb 0 0
+vq q 0 {vdd}
+vqn qn 0 0
 * ready falls 10 ns after the clock rises, after ph2, as the comparator's precharge does
-vready ready 0 pulse(0 {vdd} 308.14n 0.2n 0.2n 240n 488.28125n)
+vseparated separated_n 0 pulse({vdd} 0 308.14n 0.2n 0.2n 240n 488.28125n)
+
+* comparator output stage, devices as in the comparator
+* The sources set the latch nets, and y, yb and ready come from a copy of the
+* comparator's break-before-make NORs and ready chain, so the integrator sees
+* the latch's output impedance and edges. The comparator itself would set
+* ready by its own resolution time instead of the bench's timing.
+XMybpa ybstack q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMybpb yb y ybstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMybna yb q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMybnb yb y 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMypa ystack qn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMypb y yb ystack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMyna y qn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMynb y yb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1p delay1 separated_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd1n delay1 separated_n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd2n delay2 delay1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd3n delay3 delay2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd4p delay4 delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd4n delay4 delay3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreadyp ready delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMreadyn ready delay4 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* wire loads of the modulator
+cw_y y 0 20f
+cw_yb yb 0 20f
+cw_ready ready 0 20f
+cw_x1p x1p 0 30f
+cw_x1n x1n 0 30f
 
 xbias vdd 0 ibias vbn vbp vbnc vbpc bias
 xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
 xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator1
+
+* second integrator as the load
+* It has its own references and a decision that alternates every clock, in
+* ph2 while its reference switches are open, so its state stays in range. With
+* the decision held its state ran to the rail, which moved X1 at the end of ph1.
+vrefp2 vrefp2_src 0 1.2
+rrefp2 vrefp2_src vrefp2 1k
+vrefn2 vrefn2_src 0 0.6
+rrefn2 vrefn2_src vrefn2 1k
+vy2 y2 0 pulse(0 {vdd} 400n 0.2n 0.2n 488.08125n 976.5625n)
+vyb2 yb2 0 pulse({vdd} 0 400n 0.2n 0.2n 488.08125n 976.5625n)
+xload vdd 0 x1p x1n x2p x2n vrefp2 vrefn2 y2 yb2 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator2
 
 * the KLU solver for speed: 20 samples run in every whole sign-off
 * reltol=1e-4 and the 8-clock window read every compared sample within 0.02 mV
@@ -47,5 +90,6 @@ let offset_mv = 3*drift*1e3
 let drift_uv = drift*1e6
 echo "x1_drift_uv = $&drift_uv"
 echo "offset_mv = $&offset_mv"
+
 .endc
 .end

@@ -23,9 +23,40 @@ rinn inn_src inn 1k
 
 * decision y = -1 from clock 17, in ph1 after ready has fallen
 * ready falls 10 ns after the clock rises, after ph2, as the comparator's precharge does
-vy y 0 pwl(0 {vdd} 8.4383u {vdd} 8.4385u 0)
-vyb yb 0 pwl(0 0 8.4383u 0 8.4385u {vdd})
-vready ready 0 pulse(0 {vdd} 308.14n 0.2n 0.2n 240n 488.28125n)
+vq q 0 pwl(0 {vdd} 8.4383u {vdd} 8.4385u 0)
+vqn qn 0 pwl(0 0 8.4383u 0 8.4385u {vdd})
+vseparated separated_n 0 pulse({vdd} 0 308.14n 0.2n 0.2n 240n 488.28125n)
+
+* comparator output stage, devices as in the comparator
+* The sources set the latch nets, and y, yb and ready come from a copy of the
+* comparator's break-before-make NORs and ready chain, so the integrator sees
+* the latch's output impedance and edges. The comparator itself would set
+* ready by its own resolution time instead of the bench's timing.
+XMybpa ybstack q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMybpb yb y ybstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMybna yb q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMybnb yb y 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMypa ystack qn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMypb y yb ystack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMyna y qn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMynb y yb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1p delay1 separated_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd1n delay1 separated_n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd2n delay2 delay1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd3n delay3 delay2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd4p delay4 delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd4n delay4 delay3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreadyp ready delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMreadyn ready delay4 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* wire loads of the modulator
+cw_y y 0 20f
+cw_yb yb 0 20f
+cw_ready ready 0 20f
+cw_x1p x1p 0 30f
+cw_x1n x1n 0 30f
 
 xbias vdd 0 ibias vbn vbp vbnc vbpc bias
 xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
