@@ -107,6 +107,35 @@ let settle_ns = (tlast - t2r)*1e9
 echo "x1_step_v = $&step"
 echo "settle_ns = $&settle_ns"
 
+* overshoot past the final value, in percent of the step
+let sense = step/abs(step)
+let past = sense*(vd - vfinal)
+meas tran peak_past max past from=$&t2r to=$&tend
+let overshoot_pct = 0
+if peak_past > 0
+  let overshoot_pct = peak_past/abs(step)*100
+end
+echo "overshoot_pct = $&overshoot_pct"
+
+* ringing: excursions beyond the 0.1% band, alternating sides, from the first one past the final value
+let first = floor(mean(time lt t2r)*length(time) + 0.5)
+let last = floor(mean(time lt tend)*length(time) + 0.5)
+let ring_count = 0
+let side = 0
+let k = first
+while k < last
+  if past[k] > tol and side < 1
+    let ring_count = ring_count + 1
+    let side = 1
+  end
+  if past[k] < -tol and side > 0
+    let ring_count = ring_count + 1
+    let side = -1
+  end
+  let k = k + 1
+end
+echo "ring_count = $&ring_count"
+
 * keep the waveform for the datasheet's plot
 wrdata settling.dat vd v(ph2)
 .endc
