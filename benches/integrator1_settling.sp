@@ -22,11 +22,17 @@ vq q 0 pwl(0 {vdd} 7.95u {vdd} 7.9502u 0)
 vqn qn 0 pwl(0 0 7.95u 0 7.9502u {vdd})
 vseparated separated_n 0 pulse({vdd} 0 308.14n 0.2n 0.2n 240n 488.28125n)
 
+xbias vdd 0 ibias vbn vbp vbnc vbpc bias
+xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
+xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator1
+
 * comparator output stage, devices as in the comparator
 * The sources set the latch nets, and y, yb and ready come from a copy of the
 * comparator's break-before-make NORs and ready chain, so the integrator sees
 * the latch's output impedance and edges. The comparator itself would set
-* ready by its own resolution time instead of the bench's timing.
+* ready by its own resolution time instead of the bench's timing. The copy
+* comes after xdut, so the kit's mismatch draws for the first integrator stay
+* those of a deck without it.
 XMybpa ybstack q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMybpb yb y ybstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMybna yb q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,10 +58,6 @@ cw_yb yb 0 20f
 cw_ready ready 0 20f
 cw_x1p x1p 0 30f
 cw_x1n x1n 0 30f
-
-xbias vdd 0 ibias vbn vbp vbnc vbpc bias
-xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clock_generator
-xdut vdd 0 inp inn x1p x1n vrefp vrefn y yb ready ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbn vbp vbnc vbpc integrator1
 
 * second integrator as the load
 * It has its own references and a decision that alternates every clock, in
