@@ -73,7 +73,7 @@ xload vdd 0 x1p x1n x2p x2n vrefp2 vrefn2 y2 yb2 ph1 ph1b ph1e ph1eb ph2 ph2b ph
 * reltol=1e-4 and the 8-clock window read every compared sample within 0.02 mV
 * of reltol=1e-5 over 16 clocks, where reltol=3e-4 or a 4-clock window did not.
 .options method=gear reltol=1e-4 vntol=1e-9 abstol=1e-14 klu
-.save v(x1p) v(x1n) v(ph1) v(ph2) v(vdd)
+.save v(x1p) v(x1n) v(ph1) v(ph2) v(ready) v(vdd)
 .tran 0.5n 11.8u 0 1n
 
 .control
@@ -95,12 +95,15 @@ echo "offset_mv = $&offset_mv"
 
 * common mode of X1 after each phase change of the same clocks
 * Each phase is read against its own value 3 ns before it ends. The ring is the
-* largest excursion to the other side after the peak, in percent of the peak.
+* largest excursion to the other side after the peak, in percent of the peak,
+* read from 3 ns after the phase's last switching edge (ready falls in ph1 and
+* rises in ph2), because each edge kicks the common mode for about 2 ns.
 let vcm = (v(x1p) + v(x1n))/2
 let half = v(vdd)[0]/2
 let cm_deviation_mv = 0
 let cm_ring_pct = 0
 let cm_settle_ns = 0
+let phases_read = 0
 let clock = 16
 while clock < 24
   let tclock = 50n + clock*488.28125n - 5n
@@ -109,26 +112,43 @@ while clock < 24
     if phase = 1
       meas tran tfrom when v(ph1)=$&half rise=1 td=$&tclock
       meas tran tto when v(ph1)=$&half fall=1 td=$&tfrom
+      meas tran tedge when v(ready)=$&half fall=1 td=$&tclock
     else
       meas tran tfrom when v(ph2)=$&half rise=1 td=$&tclock
       meas tran tto when v(ph2)=$&half fall=1 td=$&tfrom
+      meas tran tedge when v(ready)=$&half rise=1 td=$&tfrom
     end
     let tto = tto - 3n
+    let tring = tedge + 3n
+    if tring < tfrom + 3n
+      let tring = tfrom + 3n
+    end
+    if tring > tto - 100n
+      echo "error: ready at $&tedge s leaves no time to read the common mode of the phase from $&tfrom s"
+      quit 1
+    end
     meas tran cm_end find vcm at=$&tto
     let first = floor(mean(time lt tfrom)*length(time) + 0.5)
+    let ring_first = floor(mean(time lt tring)*length(time) + 0.5)
     let last = floor(mean(time lt tto)*length(time) + 0.5)
+    let deviation_peak = 0
     let peak = 0
     let opposite = 0
     let tout = tfrom
     let k = first
     while k < last
       let deviation = vcm[k] - cm_end
-      if abs(deviation) > abs(peak)
-        let peak = deviation
-        let opposite = 0
-      else
-        if deviation*peak < 0 and abs(deviation) > opposite
-          let opposite = abs(deviation)
+      if abs(deviation) > abs(deviation_peak)
+        let deviation_peak = deviation
+      end
+      if k >= ring_first
+        if abs(deviation) > abs(peak)
+          let peak = deviation
+          let opposite = 0
+        else
+          if deviation*peak < 0 and abs(deviation) > opposite
+            let opposite = abs(deviation)
+          end
         end
       end
       if abs(deviation) > 1m
@@ -136,15 +156,15 @@ while clock < 24
       end
       let k = k + 1
     end
-    if abs(peak) < 1m
-      echo "error: the common mode moved less than 1 mV after a phase change at $&tfrom s"
-      quit 1
+    let ring = 0
+    if abs(peak) >= 1m
+      let ring = opposite/abs(peak)*100
+      let phases_read = phases_read + 1
     end
-    let ring = opposite/abs(peak)*100
     let settle = (tout - tfrom)*1e9
-    echo "phase change at $&tfrom s: common mode peak $&peak V, other side $&opposite V, within 1 mV after $&settle ns"
-    if abs(peak)*1e3 > cm_deviation_mv
-      let cm_deviation_mv = abs(peak)*1e3
+    echo "phase from $&tfrom s: common mode deviation $&deviation_peak V, peak after the edges $&peak V, other side $&opposite V, within 1 mV after $&settle ns"
+    if abs(deviation_peak)*1e3 > cm_deviation_mv
+      let cm_deviation_mv = abs(deviation_peak)*1e3
     end
     if ring > cm_ring_pct
       let cm_ring_pct = ring
@@ -156,6 +176,12 @@ while clock < 24
   end
   let clock = clock + 1
 end
+* a phase whose common mode moves less than 1 mV after its edges has no ring to read
+if phases_read < 1
+  echo "error: the common mode moved less than 1 mV after the edges of every phase"
+  quit 1
+end
+echo "cm_phases_read = $&phases_read"
 echo "cm_deviation_mv = $&cm_deviation_mv"
 echo "cm_ring_pct = $&cm_ring_pct"
 echo "cm_settle_ns = $&cm_settle_ns"
