@@ -1008,3 +1008,906 @@ Result
   runs took 69.6 CPU-minutes, the 21 offset runs 28.5, the two
   ``model_agreement`` runs 16.6 and the rest 40.5. The README gives the
   table of every bench from ``make cpu-table``.
+
+Device voltages in the modulator benches
+----------------------------------------
+
+Both modulator benches save every node (``.save all``) and write a binary
+raw file, ``run.raw``, at the end of their control block. Their post
+script, ``scripts/modulator_figures.py``, flattens the run folder's
+``run.sp`` and ``cells.spice`` down to every kit MOS and MIM capacitor,
+maps each terminal to its saved vector (``v(xmod.xint1.xug_p_xdriver_top)``
+and so on, ground being 0), and prints the figures below. It removes the
+raw file when it is done and says so in ``post.log``, because a 110 us
+``modulator_dc`` run writes about 720 MB. It fails, and prints no figure,
+when the raw file is missing, empty or truncated, when a device terminal has
+no vector, when a model is neither a subcircuit nor a kit device, and when no
+device is found. ``modulator_dc`` keeps one post command, which prints the
+ones-density figures of ``scripts/ones_density.py`` first.
+
+==============================  =========================================================
+Figure                          Definition
+==============================  =========================================================
+device_voltage_over_vdd_v       largest voltage over the whole run between drain, gate
+                                and source of any MOS, taken in pairs, or between the
+                                two plates of any MIM capacitor, less the corner's vdd
+junction_reverse_max_v          largest reverse voltage of any source or drain junction
+                                to its bulk or well
+junction_forward_max_v          largest forward voltage of any source or drain junction
+                                to its bulk or well
+==============================  =========================================================
+
+``modulator_startup`` takes the figures over the whole start-up from 0 V and
+``modulator_dc`` over every clock from its DC start. The rows
+``device_voltage`` (``modulator_dc``, every corner, x = -0.6, 0 and +0.6) and
+``device_voltage_startup`` (every corner) allow 0.05 V over vdd for edge
+overshoot. The post log also lists the eight largest pairs, reverse and
+forward junctions, each with its device and time, and the largest pair in
+each block.
+
+The bulk pairs are printed apart and not judged by the rows. Once a channel
+has formed, the gate oxide sees the channel and not the bulk, and a
+bootstrapped nfet on a grounded p-well has its gate and both its terminals
+vdd or more above the well by design. The kit's page (SkyWater SKY130 PDK
+documentation, Device Details, 1.8V NMOS FET, "Operating Voltages where
+SPICE models are valid") gives VDS and VGS from 0 to 1.95 V and VBS from
++0.3 to -1.95 V.
+
+Device voltages beyond vdd
+--------------------------
+
+Every corner misses both device rows (tables below). The largest pairs come
+from the four causes below, none of which is fixed yet. They were told apart
+in 6 us scratch copies of the ``modulator_dc`` run folders at x = +0.6 with
+the committed circuits, at trapezoidal steps as committed and at gear
+integration (scratch clone A13, 2026-12-27).
+
+Trapezoidal steps on floating stack nodes
+  The pfet stack node ``n2s`` of the clock generator's phase 2 NOR drops to
+  -1.30 V at fast_cold when clk rises and stays there, so ``XMP_n2a`` reads
+  3.34 V from drain to gate. Both pfets are off at that point and nothing
+  holds the node. At gear integration the same deck keeps ``n2s`` between
+  0.50 and 1.99 V. This sets the fast_cold figures of both rows and most of
+  the typical ones. ``xmu=0.4`` left ``n2s`` at -0.38 V, and ``xmu`` of 0.2
+  and 0.05 held it at 0.54 V but moved none of the other pairs below. Side by
+  side, gear took 24.8 s for the same 6 us against 20.0 s, about 1.6 times
+  as long once the 12 s of loading the kit is taken off, which the
+  sign-off's time cannot carry. The benches keep trapezoidal steps, and
+  their device figures include this excursion.
+
+Miller kicks at logic outputs
+  At gear integration 178 devices exceed vdd by more than 0.05 V at typical,
+  204 at slow_cold, 170 at slow_hot and 177 at fast_cold, nearly all in
+  logic. A fast input edge pulls a gate's output beyond the rail through the
+  gate-drain capacitance before the gate responds. The long-channel delay
+  inverters of the clock generator are among the worst: at typical ``k2``
+  falls to -0.30 V when ``k1`` falls, so ``XMP_d2a`` sees 2.10 V. The
+  comparator's NAND stacks (``qstack`` at -0.29 V at fast_cold) and the
+  select logic of both reference DACs, kicked by the edges of y and yb, add
+  0.15 to 0.3 V. The wire loads of the schematic blocks (below) slow these
+  edges, and the figures after them are given at the end of this section.
+
+Stack node of the boost driver
+  When the enable falls, ``XMreleasenb`` turns off and its drain, the
+  ``hold`` node between it and ``XMreleasena``, is pulled to -0.45 V by the
+  falling gate. It stays there while ``release`` rises to vdd, so
+  ``XMreleasena`` of the second integrator's unity-gain switches sees
+  2.25 V from drain to source at typical, at gear as well. This pair sets
+  the slow_cold figures of both benches. At slow_hot the comparator's
+  stack node ``sepstack`` sets them the same way.
+
+First clock after the DC start
+  The DC point of ``modulator_dc`` holds ph2 with both OTA outputs at the
+  rail and the plates of Cs1 and Ci1 floating at their leakage values
+  (``cs_p`` at 1.18 V, ``s_p`` and ``ci_p`` near 0 V). The first ph1e
+  pulls the summing nodes to VREFN, and the 0.6 V step reaches the floating
+  bottom plates of Cs1. ``cs_p`` reaches 1.93 V at typical and 1.97 V at
+  fast_cold, the first integrator's reference-DAC nfets see up to 1.93 V
+  from gate to source, the p+ drains of the VREFP switches forward-bias into
+  their well by 0.59 V, and the VREFP pin rises to 1.32 to 1.36 V for a few
+  nanoseconds. As the OTA outputs fall from the rail, Ci1's open plates go
+  to -0.6 to -0.73 V, which forward-biases the n+ junctions of
+  ``XMN_ci`` by 0.62 V. In the second integrator the CMFB plates, charged
+  from the OTA outputs at the rail, put 2.20 to 2.33 V across ``XMTpn2``,
+  and the well of the charging pfet of its unity-gain switches starts below
+  vdd, which sets the largest forward junction of every ``modulator_dc``
+  run (0.79 V at typical, 0.86 V at slow_cold). These pairs stay below the
+  logic kicks above, so they do not set the judged figure.
+
+Over a whole typical run, the first integrator's largest pair is a
+select-logic pfet of its reference DAC driven by y or yb, at 1.98 V. At
+fast_cold it is ``XMN_ci_p``, 2.16 V from gate to source at 1.29 us, whose
+cause has not been looked at.
+
+At start-up the largest forward junction is the charging pfet of the first
+integrator's boosted and bootstrapped switches, whose p+ source on vdd runs
+0.73 V above its well (the boost capacitor's top plate) while vdd ramps
+(1.42 to 1.48 us at typical).
+
+The boost-terminal-voltage row of ``signoff/pending`` stays, since the rows
+are not met, with the figures on the extraction added.
+
+Current back into the references
+--------------------------------
+
+The CMFB refresh capacitors take their charge from the OTA outputs, which
+start at the vdd rail, and hand it to VREFP and VREFN. ``modulator_startup``
+now prints the current back into each reference over the whole start-up,
+positive into the bench's source:
+
+==========================  ==========================================================
+Figure                      Definition
+==========================  ==========================================================
+vrefp_into_peak_ua          largest current into VREFP
+vrefp_into_mean_ua          mean over the run of the current into VREFP, the outward
+                            current counted as 0
+vrefn_into_peak_ua          largest current into VREFN
+vrefn_into_mean_ua          mean of the current into VREFN, counted the same way
+vrefn_net_mean_ua           mean of the signed current into VREFN
+==========================  ==========================================================
+
+The rows ``vrefp_back_current`` and ``vrefn_back_current`` hold each mean at
+5 uA or less. Both references come from the bench through 1 kohm, so 5 uA
+moves a pin by 5 mV, 0.8% of Vref, which moves the ones density at
+x = +-0.6 by 0.0025, a twelfth of the ones-density row. VREFN sinks current
+in normal operation, because the plates that it returns to 0.6 V were
+sampled above it, so its mean is not zero. The peaks, 61 to 181 uA, are
+single charge-sharing events of the switched capacitors through the bench's
+1 kohm and are printed only.
+
+Switch order of the second integrator
+-------------------------------------
+
+The second integrator's reference switches (its ``reference_dac``, enabled
+by ph1e and delayed by two inverters) opened before ``XMN_ci_p`` and
+``XMN_ci_n`` opened on ph1. That is the reverse of bottom-plate order, so
+the switches' turn-off charge went through Cd2 into Ci2. ``XMN_ci_p`` and
+``XMN_ci_n`` now open on ph1e, two inverters ahead of the Cd2 switches, and
+the comparator strobes X2 0.8 to 1.2 ns after Ci2 has opened.
+
+Its resets and unity-gain switches closed on the rise of ph2e, 1.3 to 1.8 ns
+after the comparator's strobe on the fall of ph1, while the comparator needs
+2.4 ns at 1 mV at slow_cold. X2 collapsed to the common mode once the
+unity-gain switches closed. The same edge left only 0.12 ns at slow_cold
+between the first integrator's input switches opening and these switches
+closing, which is the smallest gap of the gate-gap row below. A NAND of ph2e
+and ph2 with an inverter (``XMN_l1`` to ``XMP_li``) now drives them, so they
+close on the rise of ph2 and still open on the fall of ph2e, 0.11 to 0.16 ns
+later than before and 0.9 ns or more ahead of ph2. In 8 us scratch copies of
+the ``modulator_dc`` run folders at x = +0.6 (2026-12-27), the unity-gain
+gate of the second integrator rose 5.3 ns after the strobe at slow_cold and
+2.7 ns at fast_cold, and the smallest ph1-to-ph2 gap grew from 0.12 to
+2.60 ns at slow_cold and from 0.22 to 1.44 ns at fast_cold.
+
+Against the committed runs (``bash .ci/run`` on a clean clone of 98e0a7d,
+the 5 ns columns of the simulation cost section), the ones counts move by one
+at most, the supply current by 0.10 uA, the lowest input common mode of ota2
+by 2.0 mV at most, the common modes at the end of start-up by 1.9 mV at most
+and the VREFP current before vdd by 0.2 nA, and the start-up clocks are
+equal, all within that section's tolerances (tables below).
+
+The second integrator is also the load of ``integrator1_settling`` and of
+the model's step deck. Its resets used to close on ph2e while the first
+integrator's loop was still open, and the kick reached X1 through Cs2: in
+the committed typical settling run X1 reads -58.7 mV 1 ns before ph2 rises,
+against -1.3 mV now. The settling step (``x1_step_v``), taken from X1 at the
+rise of ph2, therefore reads 15 to 45 mV smaller, and the X1 that the 16
+warm-up clocks leave at zero increment fell from 4.5 to 0.6 mV at typical.
+The settled X1 of the step is 503.0 mV against 505.9 mV. These are changes
+of the design, not of the solver, so the settling step's 1 mV tolerance does
+not apply to them.
+
+=========  ==============  ==============  ==========  ==============
+Corner     settle_ns       x1_step_v       gain1       vos1, mV
+=========  ==============  ==============  ==========  ==============
+typical    102.52, 103.01  0.5219, 0.4963
+slow_cold  106.50, 106.91  0.5554, 0.5121
+slow_hot   115.32, 116.15  0.5442, 0.4990  2658, 2661  0.0418, 0.0557
+fast_cold  92.16, 92.42    0.5083, 0.4929
+=========  ==============  ==============  ==========  ==============
+
+===============  =========  =========  =========
+Row              Corner     Committed  Now
+===============  =========  =========  =========
+model SNDR       slow_hot   80.581 dB  80.060 dB
+model agreement  typical    0 counts   1 count
+model agreement  slow_cold  0 counts   0 counts
+===============  =========  =========  =========
+
+Each pair, and each row of the second table, gives the committed run
+first, then ``signoff sim signoff/adc.toml BENCH --corner C`` in scratch
+clone A13 (2026-12-27). Every row holds: the settling time is within
+200 ns, the model's SNDR at slow_hot is above 74 dB and the stretch 80 dB,
+and the model agrees with the transistors within 4 counts. The model's SNDR moves by about 1 dB for parameter changes far
+smaller than these (simulation cost section), so its 0.5 dB fall is not
+read as a loss.
+
+Decisions at the strobe
+-----------------------
+
+``decision_errors`` counts the 192 counted decisions of ``modulator_dc``
+whose bit disagrees with the sign of X2 (``x2p`` less ``x2n``) at the
+strobe, the rise of ph1b through vdd/2, where ``|X2|`` is above 1 mV. The
+post log also gives how many counted strobes saw 1 mV or less and the
+smallest ``|X2|``. The row ``decision_errors`` allows none. Before the change
+above it also read 0 at every corner and x, with up to 3 strobes a run at
+1 mV or less.
+
+Gaps at the switch gates
+------------------------
+
+``gate_gap_ph1_to_ph2_ns`` and ``gate_gap_ph2_to_ph1_ns`` are the smallest
+gaps over the 192 counted clocks between the last switch gate of one phase
+falling through vdd/2 and the first gate of the other phase rising through
+vdd/2. ``gate_gap_min_ns`` is the smaller of the two.
+
+=====  =================================================================
+Phase  Gates
+=====  =================================================================
+ph1    input switches of the first integrator (boosted gates), its
+       unity-gain switches (boosted gates), ph1e (its resets and the
+       second integrator's ``XMN_ci``), ph1 (the CMFB switches), the
+       second integrator's reference selects
+ph2    ph2 (the first integrator's ``XMN_ci``, Cd2's shorting gate),
+       the NAND of ph2e and ph2 through its inverter (the second
+       integrator's resets), the first integrator's reference selects,
+       the second integrator's unity-gain switches (boosted gates)
+=====  =================================================================
+
+The row ``gate_gap`` asks for at least 0.1 ns. At a half-supply crossing
+the gate is 0.81 to 0.99 V, so every switch with a terminal at VREFN or
+above is already below its threshold, and a positive gap means that no
+switch of one phase still conducts when the other phase closes. The
+0.1 ns covers the interpolation between solver points at the edges. The
+generator's own row asks for 1 ns at its pins, and the boost drivers take
+most of it. The smallest gap is now from the first integrator's reference
+selects opening to its resets closing on ph1e, 1.04 ns at typical. Before the
+second integrator's switches waited for ph2, the smallest was from the first
+integrator's input switches opening to the second integrator's resets
+closing, 0.12 ns at slow_cold, on two switches that share no node.
+
+Common-mode settling at start-up
+--------------------------------
+
+``modulator_startup`` reads each integrator's output common mode at the end
+of both of its phases in each of 48 clocks from 2 us. ``cm_settle_clocks``
+is the largest, over the four series, of the clocks until the common mode
+stays within 5 mV of its last value. The row ``common_mode_settling`` allows
+16 clocks, the warm-up that the integrator benches run before they measure,
+and 5 mV is a tenth of the 50 mV that the headroom rows keep above Vdsat.
+The count stands in for the phase margin of the CMFB loop on the
+extraction. A second-order loop with a phase margin well below the 45 deg of
+the ``ota_stability`` rows rings for several periods, with an overshoot of
+about 25% at 45 deg, and would not stay within 5 mV in that time.
+
+Figures of the modulator benches
+--------------------------------
+
+The figures are from ``signoff sim signoff/adc.toml modulator_dc --corner C
+-j 3`` and ``signoff sim signoff/adc.toml modulator_startup --corner C`` in
+scratch clone A13 (2026-12-27), on the extracted first integrator, with both
+changes to the second integrator. The rows that these benches already had
+read as follows.
+
+=========  ====  ====  =============  ==========  ===========  ===========
+Corner     x     Ones  Density error  Supply, uA  ota2 CM, mV  Overlap, ns
+=========  ====  ====  =============  ==========  ===========  ===========
+typical    -0.6  38    -0.0021        299.57      883.6        0
+typical    0     96    +0.0000        299.72      883.4        0
+typical    +0.6  153   -0.0031        299.58      883.3        0
+slow_cold  -0.6  38    -0.0021        290.96      890.9        0
+slow_cold  0     96    +0.0000        291.12      890.9        0
+slow_cold  +0.6  154   +0.0021        290.96      891.0        0
+slow_hot   -0.6  38    -0.0021        297.68      887.7        0
+slow_hot   0     96    +0.0000        297.81      887.7        0
+slow_hot   +0.6  154   +0.0021        297.68      887.9        0
+fast_cold  -0.6  38    -0.0021        304.71      875.2        0
+fast_cold  0     96    +0.0000        304.85      875.3        0
+fast_cold  +0.6  154   +0.0021        304.70      875.6        0
+=========  ====  ====  =============  ==========  ===========  ===========
+
+The new figures of ``modulator_dc``, against 0.05 V over vdd, no decision
+error and a gap of at least 0.1 ns:
+
+=========  ====  ===========  ==========  ==========  ===============  ==============  ==============
+Corner     x     Over vdd, V  Reverse, V  Forward, V  Decision errors  Gap 1 to 2, ns  Gap 2 to 1, ns
+=========  ====  ===========  ==========  ==========  ===============  ==============  ==============
+typical    -0.6  0.618        2.571       0.788       0                1.904           1.039
+typical    0     0.827        2.563       0.788       0                1.922           1.041
+typical    +0.6  0.772        2.570       0.788       0                1.916           1.041
+slow_cold  -0.6  0.479        2.320       0.863       0                2.590           1.433
+slow_cold  0     0.480        2.299       0.863       0                2.580           1.429
+slow_cold  +0.6  0.486        2.324       0.863       0                2.566           1.438
+slow_hot   -0.6  0.396        2.333       0.645       0                2.591           1.500
+slow_hot   0     0.549        2.324       0.645       0                2.600           1.501
+slow_hot   +0.6  0.421        2.349       0.645       0                2.603           1.501
+fast_cold  -0.6  1.406        3.318       0.752       0                1.401           0.740
+fast_cold  0     1.448        3.358       0.752       0                1.408           0.734
+fast_cold  +0.6  1.387        3.290       0.752       0                1.405           0.747
+=========  ====  ===========  ==========  ==========  ===============  ==============  ==============
+
+``modulator_startup``, against 16 clocks of common-mode settling and 5 uA
+back into each reference (VREFP off is the existing row's current while vdd
+is below 0.4 V):
+
+=========  ======  =========  =============  ==============  ==============  ==============  ==============  =============
+Corner     Clocks  CM clocks  VREFP off, nA  VREFP peak, uA  VREFP mean, uA  VREFN peak, uA  VREFN mean, uA  VREFN net, uA
+=========  ======  =========  =============  ==============  ==============  ==============  ==============  =============
+typical    4       6          83.9           183.9           0.202           101.8           1.945           1.593
+slow_cold  3       5          76.1           85.4            0.134           60.9            2.569           2.139
+slow_hot   3       5          73.5           139.4           0.195           68.0            2.289           1.962
+fast_cold  4       6          91.4           145.7           0.191           134.5           1.657           1.317
+=========  ======  =========  =============  ==============  ==============  ==============  ==============  =============
+
+=========  ===========  ==========  ==========  =======  =======
+Corner     Over vdd, V  Reverse, V  Forward, V  CM1, mV  CM2, mV
+=========  ===========  ==========  ==========  =======  =======
+typical    0.794        2.526       0.729       901.8    895.6
+slow_cold  0.480        2.231       0.789       902.9    898.8
+slow_hot   0.545        2.326       0.537       903.2    896.6
+fast_cold  1.402        3.314       0.741       899.7    894.4
+=========  ===========  ==========  ==========  =======  =======
+
+Cost of the device figures
+--------------------------
+
+``.save all`` and the ``write`` of the raw file cost no measurable time: a
+20 us copy of the ``modulator_dc`` run folder at typical took 68.3 s with
+them and 71.4 s with the committed ``.save`` line, side by side. The raw
+file holds about 720 MB for a ``modulator_dc`` run and 170 MB for a
+``modulator_startup`` run, and it lives only until the post script ends, so
+three runs at once need about 2.2 GB of disk. The post script took 3.4 to
+4.0 s of CPU for each ``modulator_dc`` run and 1.0 s for each
+``modulator_startup`` run, 47 s over the 16 runs of a sign-off. The twelve
+``modulator_dc`` runs took 69.5 CPU-minutes with three at a time and the
+four ``modulator_startup`` runs 4.8, against 69.6 and 4.2 in the committed
+clean-clone run, whose machine load differed. The six transistors added to
+the second integrator and the new control-block lines add nothing that these
+times can resolve. The whole addition is about 1 CPU-minute of a sign-off.
+
+Ideal decision in the block benches
+-----------------------------------
+
+The settling, gain and offset benches of the first integrator and the
+model's step deck (``benches/model/integrator1_steps.sp``) drove y, yb and
+ready from ideal sources with 0.2 ns edges and no source impedance. Only the
+settling bench loaded X1, with a second integrator whose decision was held,
+so its state ran to the rail. The gain and offset benches left X1 unloaded.
+
+Each of the four decks now drives y, yb and ready through a copy of the
+comparator's output stage, with the comparator's device sizes: the two
+break-before-make NORs and the ready chain of four long-channel inverters and
+its driver. The sources set the latch nets q, qn and separated_n, so the
+integrator sees the latch's output impedance and edges. The nets also carry
+the modulator's wire estimates between blocks (35 fF on y and yb, 65 fF on
+ready and 190 fF on each side of X1, from the wire loads below; the runs in
+the table were made with the earlier 20 and 30 fF). The comparator itself was not used, because its ready follows its own
+resolution time. The settling bench's late decision, ready 14 ns after the
+clock falls, is the worst case of the design review and would need an input
+of a few nanovolts.
+
+The copy adds its own delay to the sources' timing, so every edge now comes
+later, never earlier. In the settling bench ready rises 14.4 to 15.1 ns after
+the clock falls (13.6 ns from the ideal source, between half-supply
+crossings), and the deck stops with an error if it rises earlier than
+13.6 ns. The copy is placed after the first integrator in every deck. The kit
+hands out mismatch draws in netlist order, and a first version with the copy
+ahead of the integrator gave each offset sample a new draw (sample 17 read
+-0.431 mV against 0.003 mV).
+
+All four decks now load X1 with the second integrator (schematic), on its own
+references and a decision that alternates in ph2 of every clock, as the step
+deck already did. The gain deck alternates it on its own 2.24 us clock.
+
+The table compares the committed decks with the new ones on the same netlist,
+the extracted first integrator without its shorted dummies. The committed
+figures are from ``signoff sim signoff/adc.toml BENCH --corner NAME`` in a
+scratch clone of 94a824d. The new settling figures are from ``signoff run
+signoff/integrator1.toml --only spec`` and the others from the same
+``signoff sim`` commands, in a scratch clone of 3397c0a. The 20 samples ran
+with ``--samples 20`` at 8239ab1, whose decks differ from 3397c0a only in how
+the common mode is read after the run. All runs are from 2026-12-27.
+
+==========================  ===========  ====================  ====================
+Figure                      Corner       Committed decks       New decks
+==========================  ===========  ====================  ====================
+settle_ns, x1_step_v        typical      102.52, 0.52193       101.22, 0.52265
+settle_ns, x1_step_v        slow_cold    106.50, 0.55541       107.30, 0.53243
+settle_ns, x1_step_v        slow_hot     115.32, 0.54418       112.93, 0.53237
+settle_ns, x1_step_v        fast_cold    92.16, 0.50826        90.84, 0.52017
+gain_db, gain_cm_db         typical      71.013, 71.641        71.008, 71.642
+gain_db, gain_cm_db         slow_cold    69.554, 70.600        69.555, 70.602
+gain_db, gain_cm_db         slow_hot     67.595, 69.732        67.631, 69.733
+gain_db, gain_cm_db         fast_cold    71.655, 72.102        71.666, 72.103
+offset_mv, no mismatch      slow_cold    0.0159                0.0206
+offset_mv, 20 samples       slow_cold    -0.349 to 0.518       -0.284 to 0.544
+gain1                       slow_hot     2658.02               2659.02
+vos1                        slow_hot     41.816 uV             41.596 uV
+tau of step_0, step_1       slow_hot     11.815, 11.546 ns     11.844, 11.592 ns
+eps1                        slow_hot     1.864e-9              1.958e-9
+model_sndr sndr_db          slow_hot     80.581                80.830
+==========================  ===========  ====================  ====================
+
+The limits are 200 ns of settling, 60 dB of gain, 0.3 mV of offset without
+mismatch, 1 mV over the 20 samples with 0.3 mV as the stretch, and 74 dB of
+SNDR with 80 dB as the stretch. Every one of these rows is still met. The
+stretch offset row is still missed, by 3 samples instead of 8, the worst
+being sample 15 at 0.544 mV (0.518 mV before). The samples pair with those of
+the committed deck and moved by -0.084 to +0.065 mV. The settling step moved
+by up to 23 mV (slow_cold), most of it in its starting value. The SNDR is
+sensitive to the last digits of its parameters: the deck of 3ab2847, whose
+only difference is the netlist order, read 80.587 dB with the same
+parameters to four digits.
+
+Each pair of run times below comes from the committed and the new deck run
+side by side at the same time, with other simulations on the machine.
+
+======================================  ===========  =========  =========
+Run                                     Corner       Committed  New
+======================================  ===========  =========  =========
+``integrator1_offset``, no mismatch     slow_cold    94 s       158 s
+``integrator1_settling``                typical      69 s       82 s
+``integrator1_gain``                    slow_hot     81 s       145 s
+``model_sndr``, whole command           slow_hot     144 s      147 s
+``model_sndr``, step deck alone         slow_hot     107 s      112 s
+======================================  ===========  =========  =========
+
+A whole sign-off runs the offset deck 21 times, the gain deck 4 times, the
+settling deck 8 times and the step deck 4 times, which these pairs put at
+about 29 CPU-minutes more. The row on the common mode below adds offset runs
+at typical, slow_hot and fast_cold, about 8 CPU-minutes more. Most of the
+increase is the second integrator's own simulation. The 21 offset runs of
+``--samples 20`` took 28.2 CPU-minutes on the committed deck and 54.2 on the
+new one, in runs at different times of the evening.
+
+Loops read from the step responses
+----------------------------------
+
+The phase-margin rows run ``ota_stability`` on the schematic OTAs with
+estimated loads, while the extraction puts 757 fF on outp against the 150 fF
+estimated there. A probe cannot be placed inside the flat extracted netlist,
+so the loops are also read from the step responses that the extracted runs
+already make.
+
+The settling bench prints the overshoot of the full-scale step past its final
+value (``overshoot_pct``, in percent of the step) and the number of
+excursions beyond the 0.1% band on alternating sides of the final value,
+counted from the first one past it (``ring_count``). A second-order loop with
+60 degrees of phase margin overshoots by about 9% and then undershoots by
+about 0.8%, so it leaves the band twice. The rows ``settling_overshoot``
+(at most 9%) and ``settling_ringing`` (at most 2 excursions) stand for the
+60 degrees that the specification asks of the differential loop. At every
+corner the step reaches its final value from one side: the overshoot is
+under 0.00001% and no excursion is counted.
+
+The offset bench reads the output common mode of X1 in each phase of clocks
+16 to 24, against its value 3 ns before the phase ends. It prints the largest
+deviation (``cm_deviation_mv``), the time until the common mode stays within
+1 mV (``cm_settle_ns``) and the ring (``cm_ring_pct``), the largest swing to
+the other side after the peak in percent of the peak. For a second-order loop
+that ratio equals the overshoot of its step response, about 23% at 45 degrees
+of phase margin, so the row ``ota1_cm_ring`` (at most 23%) stands for the 45
+degrees that the specification asks of the common-mode loops. The ring is
+read from 3 ns after the last switching edge of the phase, ready falling in
+ph1 and rising in ph2, because each edge kicks the common mode for about
+2 ns. Read from the phase's own edge, the kick was taken as the peak and the
+ring read 92% at typical. A phase whose common mode moves less than 1 mV
+after its edges is not read, and the deck fails if no phase is read.
+
+===========  ===============  ==============  ===========
+Corner       cm_deviation_mv  cm_settle_ns    cm_ring_pct
+===========  ===============  ==============  ===========
+typical      18.9             61.5            24.4
+slow_cold    57.1             186.2           29.5
+slow_hot     19.7             39.9            10.2
+fast_cold    24.5             57.8            14.2
+===========  ===============  ==============  ===========
+
+The figures are from ``signoff sim signoff/adc.toml integrator1_offset
+--corner NAME --samples 0`` in a scratch clone of 3397c0a (2026-12-27). The
+row is missed at typical and slow_cold and stands in ``signoff/pending``. At
+slow_cold the largest ring is in ph2, after the reference switches close: the
+common mode rises 19 to 21 mV and then swings 5.6 mV to the other side about
+65 ns later. That swing stays at 5.6 mV while the peak moves, which a single
+second-order loop would not do, so it may be a second, slower disturbance
+rather than the loop ringing. At typical the largest ring is in ph1, where
+the peak read after the edges is only 1.3 to 2.9 mV. A scratch ngspice run of
+the committed offset deck, outside signoff and with the common mode written
+out, showed a 5.7 mV swing in ph2 at slow_cold without the second
+integrator and the output stage.
+
+Transmission gates as instantiated
+----------------------------------
+
+``transmission_gate_resistance`` measured a gate of a 2 um nfet and a 4 um
+pfet, while the CMFB's refresh gates (``XMTpn1`` to ``XMTnp2`` of
+``sc_cmfb``) were 1 and 2 um. ``switch_resistance`` now holds copies of the
+gates at the sizes of the circuits, the CMFB output gate over 0.65 to 1.15 V,
+where the OTA outputs swing, and the Cd2 plate short of the second integrator
+(``XMN_sh_d``, ``XMP_sh_d``) over 0.6 to 1.2 V, the two reference levels that
+its plates take. A test (``tests/test_switch_bench_sizes.py``) fails when a
+bench gate and its circuit device differ in model, W, L or junctions. The new
+row ``cd2_short_resistance`` holds the plate short to the same 10 kohm.
+
+Both bench gates pass 50 uA, as before. At slow_cold a scratch deck with the
+header that ``signoff sim`` wrote (``ngspice -b``, 2026-12-27) read the 1/2 um
+gate at 11.45 kohm at most over 0.65 to 1.15 V and 11.60 kohm at most over 0.6
+to 1.2 V (at 1.2 V). The refresh gates are now 2 and 4 um in ``sc_cmfb``, in
+both integrators. The 8.8 kohm of the row is an average over the 0.44 V that
+50 uA drops across the gate. Note that at 0.5 uA the same deck read the 2/4 um
+gate at 99.5 kohm at 0.89 V, where both devices sit near their thresholds at
+1.62 V and 0 C. With the 0.2 pF refresh capacitor that is a time constant of
+about 20 ns, short against the 236 ns of the phase, but no row judges that
+figure and the CMFB's settling through it has not been simulated apart.
+
+The resized block matches and passes. ``make layout extraction`` and
+``signoff run signoff/integrator1.toml --only drc,lvs,pex`` in the scratch
+clone (2026-12-27) passed DRC, matched 221 devices and 23 ports, and gave
+integrator1.wiring_fF = 7241 against 7222, with the block still 312.9 um x
+367.5 um. The CMFB plates gained about 1 fF each. The extraction lists its
+devices in another order, so the mismatch samples of the offset rows below are
+a new set of draws and no sample pairs with its old number.
+
+The figures below come from ``signoff sim signoff/adc.toml switch_resistance
+--corner typical,slow_cold,slow_hot,fast_cold`` in the scratch clone
+(2026-12-27). The output gate's figures are unchanged, since the bench gate
+had the new size already.
+
+==============================  =========  =========  =========  =========
+Figure, ohm                     typical    slow_cold  slow_hot   fast_cold
+==============================  =========  =========  =========  =========
+CMFB output gate, 2/4 um        4019       8834       5357       1825
+Cd2 plate short, 1/2 um         6599       11598      8376       3717
+==============================  =========  =========  =========  =========
+
+The plate short missed the row at slow_cold by 16%, so ``XMN_sh_d`` and
+``XMP_sh_d`` are now 2 and 4 um as well, and the bench's copy follows them.
+``signoff sim signoff/adc.toml switch_resistance --corner slow_cold`` on main
+after the change (2026-12-27) read 8834 ohm for both gates. Both gate rows
+now run at every corner, where the bench runs for the bootstrap rows anyway.
+
+The larger gates put twice the channel charge on the refresh plates, and so
+on cmfb. The first integrator's offset and settling were rerun in a clone of
+the resize alone and again with the wire loads below, since the offset and
+settling benches also simulate the bias block and the clock generator. Both
+sets of 20 samples are given in mV, the earlier one from ``bash .ci/run`` on a
+clean clone of 98e0a7d.
+
+==========================  ================  ================  ================
+Figure                      Before            Resize alone      Resize and wires
+==========================  ================  ================  ================
+offset without mismatch     0.0159            0.0124            0.0159
+20 samples, range           -0.349 to +0.518  not run           -0.216 to +0.353
+20 samples, mean and sigma  +0.164, 0.212     not run           +0.081, 0.118
+samples beyond 0.3 mV       8                 not run           1 (sample 15)
+==========================  ================  ================  ================
+
+The runs were ``signoff sim signoff/adc.toml integrator1_offset --corner
+slow_cold --samples 0`` (resize alone) and ``--samples 20`` (resize and
+wires), in scratch clones on 2026-12-27. The offset without mismatch moved by
+0.0035 mV at most, within the 0.02 mV that the offset rows' tolerance allows
+for a deck change. The new samples are new draws, so their narrower spread
+says nothing about the resize, and the stretch row is still missed (0.353 mV
+against 0.3 mV).
+
+========================  ==================  ==================  ==================
+settle_ns, x1_step_v      Before              Resize alone        Resize and wires
+========================  ==================  ==================  ==================
+typical                   102.52, 0.52193     102.53, 0.52276     102.59, 0.52612
+slow_cold                 106.50, 0.55541     106.38, 0.55618     106.18, 0.57343
+slow_hot                  115.32, 0.54418     115.35, 0.54471     115.29, 0.55913
+fast_cold                 92.16, 0.50826      92.20, 0.50869      92.63, 0.51322
+========================  ==================  ==================  ==================
+
+These are ``signoff sim signoff/adc.toml integrator1_settling --corner
+typical,slow_cold,slow_hot,fast_cold`` in a clone of the committed project,
+of the resize alone and of the scratch clone (2026-12-27). The resize moved
+the settling by 0.12 ns and the step by 0.8 mV at most. The wires moved the
+step by up to 17 mV more, since the bench's integrator2 load now carries
+150 fF on each Cs2 plate.
+
+Switch rows at every corner
+---------------------------
+
+``bootstrap_resistance`` and ``sampling_linearity`` now hold at every corner.
+At ngspice's default reltol and a 0.05 ns step cap the bench took 1.9
+CPU-minutes a corner, so four corners would have cost 7.6. The tolerances,
+set before any comparison, were the resistances within 1%, the sampling
+linearity within 0.2 dB and max_terminal_v within 5 mV.
+
+The first comparison showed that the committed deck's linearity was the
+solver's. At slow_cold a 0.1 ns cap read 86.4 dB and a 0.2 ns cap 82.0 dB
+against 95.3 dB, while reltol 1e-5 read 106.9 to 108.4 dB at caps from 0.05
+to 1 ns. At typical, slow_cold and fast_cold the committed deck read a largest
+deviation of 10 to 31 uV where the reference reads 2.3 to 8.4 uV. The new deck is therefore
+judged against a tighter reference, reltol 1e-7 with a 0.1 ns cap, at typical
+and fast_cold, where the committed deck was furthest off. A deck at reltol
+1e-5 with a 0.5 ns cap held the resistances within 0.1% but read 102.3 dB at
+typical against 106.8 dB, so it was not kept. The bench now runs at reltol
+1e-6 with a 0.2 ns cap.
+
+Each cell gives the committed deck, the new deck and, at typical and
+fast_cold, the reference.
+
+===================  ==========================  ===================  ===================  ==========================
+Figure               typical                     slow_cold            slow_hot             fast_cold
+===================  ==========================  ===================  ===================  ==========================
+bootstrap, ohm       249.25, 250.24, 250.24      313.31, 312.30       402.77, 401.67       183.70, 183.15, 183.15
+boosted, ohm         524.82, 522.41, 522.39      1328.5, 1319.9       1264.0, 1268.9       281.43, 280.08, 280.07
+max_terminal_v, V    1.8741, 1.8753, 1.8753      1.6887, 1.6895       1.6968, 1.6959       2.0298, 2.0321, 2.0320
+linearity, dB        89.39, 106.71, 106.82       95.29, 108.43        110.00, 110.53       85.85, 97.09, 97.04
+sampling_inl_uv      20.35, 2.77, 2.74           10.32, 2.27          1.90, 1.79           30.60, 8.39, 8.43
+===================  ==========================  ===================  ===================  ==========================
+
+Every figure of the new deck is within its tolerance of the reference: the
+resistances within 0.003%, max_terminal_v within 0.1 mV and the linearity
+within 0.11 dB. Every other figure that the bench prints stayed within
+0.0001 ns in timing and 0.18 mV in the turn-off kicks. Against the committed
+deck the resistances moved by 0.9% at most (the boosted switch at slow_cold),
+max_terminal_v by 2.3 mV and the linearity by +0.5 to +17.3 dB. The turn-off
+kicks on b rose by up to 93 mV (fast_cold, 1.2 V), so the committed deck's
+step had also clipped their peaks. At slow_cold b now reads 0.49 V at 0.6 V and
+0.81 V at 1.2 V, against the 0.47 V and 0.80 V given for the turn-off
+disturbance above. The runs were ``signoff sim signoff/adc.toml switch_resistance
+--corner NAME`` (committed and new deck) and ``ngspice -b`` on the deck that
+it wrote with the tolerance changed (reference), in the scratch clone,
+2026-12-27.
+
+The new deck took 46.4, 47.1, 41.6 and 47.5 s of CPU at typical, slow_cold,
+slow_hot and fast_cold, 3.0 CPU-minutes in all (``ngspice -b`` on the decks
+that ``signoff sim`` wrote, one after another beside the other simulations of
+the machine, 2026-12-27), against 1.9 CPU-minutes for the committed deck at
+slow_cold alone in the clean-clone run of 98e0a7d. The four corners add
+1.1 CPU-minutes to a whole sign-off.
+
+Clock rows of the second phase
+------------------------------
+
+``clock_phases`` printed gap21_ns and lead2_ns with no row on them. The rows
+``clock_gap_return`` (1 to 8 ns) and ``clock_early_lead_phase2`` (at least
+0.5 ns) now judge them, beside ``clock_gap`` and ``clock_early_lead``, in
+``signoff/adc.toml`` and ``crossings/crossings.toml``. Their figures follow
+with the wire loads below.
+
+Wire loads of the schematic blocks
+----------------------------------
+
+The schematic blocks carried wire estimates of 10 to 60 fF (integrator2) or
+none (comparator, clock generator, bias), and the nets between blocks 20 to
+50 fF, while the extraction of the first integrator gives 140 to 253 fF to
+vss on its plates and outputs. Every net of each schematic block now carries
+an estimate scaled from that extraction, written as ``cw_`` lines with one
+comment on the basis in each file. The basis is the capacitance of
+``build/layout/integrator1.extracted.spice`` to vss, vdd, the references and
+the bias lines, which are quiet. A net's coupling to its own pair, to the
+plates of its own MIM units and to switching nets is left out, as in the
+figures to vss of the layout notes.
+
++------------------+------------------------------------------------------------+
+| Block            | Basis                                                      |
++==================+============================================================+
+| integrator2      | the net with the same job in integrator1, since the second |
+|                  | integrator has the same switches, DAC and CMFB and its     |
+|                  | tracks would run the same width                            |
++------------------+------------------------------------------------------------+
+| comparator,      | 1.6 fF for every device terminal on the net, the ratio of  |
+| clock_generator  | integrator1's DAC and switch-driver nets (420 fF over 260  |
+|                  | terminals)                                                 |
++------------------+------------------------------------------------------------+
+| bias             | 0.25 fF for every um of device width on the net, the ratio |
+|                  | of the first OTA's inner nets (260 fF over 1040 um)        |
++------------------+------------------------------------------------------------+
+| modulator        | one track across integrator1's width for every block the   |
+|                  | net reaches, at integrator1's own figure for that kind of  |
+|                  | track: 190 fF for a shielded analog pair (g, s, ci), 92 fF |
+|                  | for a phase line (mean of ph1, ph1e, ph2), and the same    |
+|                  | net for y, yb, ready and the bias lines                    |
++------------------+------------------------------------------------------------+
+
+The estimates removed and added, in fF (p and n sides alike):
+
+===========  ===============================  =========  =====
+Block        Net                              Removed    Added
+===========  ===============================  =========  =====
+integrator2  s_p, s_n                         20         195
+integrator2  inp, inn (Cs2 on X1)             20         150
+integrator2  cd_p, cd_n                       10         150
+integrator2  ci_p, ci_n                       10         190
+integrator2  g_p, g_n                         10         190
+integrator2  outp, outn                       60         265
+integrator2  cmfb                             none       150
+integrator2  selp, seln                       none       40
+integrator2  ph1b_ref                         none       65
+integrator2  ph1, ph1e, ph2, ph2b, ph2e       none       75, 20, 115, 35, 90
+integrator2  y, yb                            none       20
+integrator2  vbn, vbp, vbnc, vbpc             none       145, 95, 60, 60
+comparator   outl, outr, q, qn                none       11
+comparator   fall_l, fall_r                   none       10
+comparator   clk, y, yb, separated_n          none       8
+comparator   set_n, reset_n, delay1 to 4      none       6
+comparator   tail, left, right                none       5
+comparator   stacks, ready                    none       3
+comparator   inp, inn                         none       2
+clock        clkb, m1, m4, k1, k4             none       10
+clock        n1, n2                           none       8
+clock        other inner nets, ph1, ph1e,     none       6
+             ph2, ph2e
+clock        clk, n1s, n2s, ph1b, ph1eb,      none       3
+             ph2b, ph2eb
+bias         vbp, vbpc                        none       29, 15
+bias         pref, nnc, nn1                   none       12
+bias         vbn, vbnc, ibias, nn2            none       7, 6, 4, 3
+modulator    x1p, x1n, x2p, x2n               30         190
+modulator    y, yb                            20         35
+modulator    ready                            20         65
+modulator    ph1, ph1b, ph1e, ph2             50         185
+modulator    ph2b, ph2e                       50         90
+modulator    ph1eb, ph2eb                     20         none (no block uses them)
+modulator    vbn, vbp, vbnc, vbpc             20         285, 190, 120, 120
+modulator    y_buf, bit_out                   none       6, 3
+===========  ===============================  =========  =====
+
+The inner nets of the reference DAC, the boosted switches and the CMFB inside
+integrator2 have no estimate. Those subcircuits are also drawn inside
+integrator1, whose LVS reads the same cell files and refuses ideal
+capacitors there, and integrator2 cannot reach their inner nets from its own
+file. Their nets in integrator1 carry 2 to 50 fF to vss.
+
+``clock_phases`` loads each phase with its estimated switch gates as before
+plus the wiring above: integrator1's extracted share to the quiet nets,
+integrator2's and the comparator's estimates and the run between blocks
+(ph1 and ph2 525 fF, ph1e 445 fF, ph1b 325 fF, ph2e 330 fF, ph2b 225 fF,
+ph1eb and ph2eb 50 fF, against 50 to 150 fF).
+
+The rows that these blocks feed, before and after, each ``old, new``, from
+``signoff sim signoff/adc.toml clock_phases comparator_resolve ota_stability
+ota_headroom integrator1_settling --corner typical,slow_cold,slow_hot,fast_cold``
+in a clone of the committed project (before) and in the scratch clone with
+the resized CMFB gates and the wire loads (after), 2026-12-27:
+
+==================================  ================  ================  ================  ================
+Figure                              typical           slow_cold         slow_hot          fast_cold
+==================================  ================  ================  ================  ================
+resolve_1mv_ns, ns                  1.5466, 4.0056    2.4121, 6.3435    2.1988, 5.606     1.1406, 2.9625
+gap12_ns (clock_gap)                1.6891, 2.9583    2.4045, 4.2993    2.4601, 4.2772    1.2357, 2.1399
+gap21_ns (clock_gap_return)         1.6913, 3.0589    2.4067, 4.447     2.4617, 4.403     1.2362, 2.2202
+lead1_ns (clock_early_lead)         1.1385, 1.8026    1.5642, 2.5456    1.7179, 2.7119    0.8297, 1.2918
+lead2_ns (clock_early_lead_phase2)  1.1404, 1.8775    1.5642, 2.6365    1.7168, 2.8187    0.8287, 1.3521
+ota1_dm_pm_deg                      91.442, 91.436    101.89, 101.86    99.721, 99.697    87.946, 87.945
+ota1_cm_pm_deg                      92.61, 90.941     88.68, 89.933     92.217, 92.668    89.505, 89.02
+ota2_dm_pm_deg                      85.846, 85.852    89.827, 89.819    89.333, 89.327    84.259, 84.275
+ota2_cm_pm_deg                      101.5, 100.55     92.734, 94.103    96.53, 97.102     101.44, 101.83
+ota1_headroom_mv                    98.387, 98.387    86.066, 86.066    110.38, 110.38    95.249, 95.249
+ota2_headroom_mv                    98.388, 98.388    85.985, 85.985    110.43, 110.43    95.33, 95.33
+settle_ns                           102.52, 102.59    106.5, 106.18     115.32, 115.29    92.159, 92.626
+x1_step_v                           0.52193, 0.52612  0.55541, 0.57343  0.54418, 0.55913  0.50826, 0.51322
+==================================  ================  ================  ================  ================
+
+Every row is met at every corner. The comparator resolves 1 mV in 2.6 times
+the time it took, 6.34 ns at slow_cold against 10 ns, since its latch and
+detector nodes now carry 5 to 11 fF each. The clock gaps grew by 73 to 85% and
+the leads by 56 to 69%, because each phase edge is slower and the feedback senses the loaded
+phase. The largest gap, 4.45 ns, keeps 3.5 ns from its 8 ns bound, and the
+smallest lead is 1.29 ns against 0.5 ns. The phase margins moved by 1.7 degrees
+at most and the headroom not at all, as that bench is a DC one. The settling
+bench carries integrator2 as its load, and its step grew by up to 18 mV
+(slow_cold) with the settling time within 0.5 ns.
+
+``signoff sim signoff/adc.toml comparator_offset --corner slow_cold --samples
+20`` in the scratch clone (2026-12-27) read -20.32 to +15.37 mV over the 20
+samples (mean +1.57 mV, standard deviation 9.41 mV, the worst sample 16
+again), against -20.63 to +15.26 mV, +1.6 mV and 9.5 mV above. The
+hysteresis stayed within 0.02 mV.
+
+``signoff sim signoff/adc.toml modulator_dc --corner slow_cold --at x=0.6
+-j 1`` and the same with x=-0.6 in the scratch clone (2026-12-27, 6.9 and
+5.7 CPU-minutes) read these figures, against the 5 ns runs of the clean clone
+of 98e0a7d in the table of the modulator benches' step:
+
+=============================  ============  ============  ============  ============
+Figure                         x = +0.6      x = +0.6      x = -0.6      x = -0.6
+                               before        now           before        now
+=============================  ============  ============  ============  ============
+ones of 192                    154           154           38            38
+density_error                  +0.0021       +0.0021       -0.0021       -0.0021
+supply current, uA             290.90        295.29        290.90        295.29
+ota2_input_cm_min_v, V         0.8904        0.8928        0.8904        0.8928
+ref_overlap_ns                 0             0             0             0
+=============================  ============  ============  ============  ============
+
+The supply current rose by 4.4 uA, the charge of about 1.3 pF of added
+wiring swung over 1.62 V once a clock. The modulator was not rerun at x = 0
+or at the other corners.
+
+Crossing of fast transistors, 1.98 V and 110 C
+----------------------------------------------
+
+``crossings/crossings.toml`` now holds a fifth corner, fast_hot_high_supply
+(ff, 1.98 V, 110 C, low passives), where the boosted and floating nodes leak
+most. ``make crossings`` cannot run one corner alone, since ``signoff run``
+takes no corner, and the whole page was cheap enough to rerun. ``make
+crossings JOBS=1`` in the scratch clone (2026-12-27) took 17.8 CPU-minutes for
+five corners, and the spec check read 16 of 17 items passed in 1076 s. The
+only miss is ``cd2_short_resistance`` at slow_cold_low_passives (11598 ohm,
+the same transistors as slow_cold), which ``doc/crossings.rst`` lists under
+its failures. A run of the new corner alone (``signoff sim
+crossings/crossings.toml`` with its seven benches and ``--corner
+fast_hot_high_supply``) took 3.4 CPU-minutes.
+
+At the new corner every row is met. The bootstrapped switch reads 248 ohm,
+the boosted switch 375 ohm, the held overdrive 1.72 to 1.74 V, and the
+sampling linearity 89.3 dB (a largest deviation of 20.6 uV), the lowest of
+any corner or crossing. ``max_terminal_v`` reads 2.02 V, against 2.03 V at
+fast_cold. Start-up takes 3 clocks and VREFP draws 0.236 uA at most before
+the supply, the same as at fast_hot_low_supply.
+
+The new rows and the wire loads also moved the other crossings. The clock
+gaps now lie between 2.14 and 4.45 ns and the comparator resolves within
+6.34 ns at every crossing. ``sampling_linearity`` at the earlier crossings
+reads 97.1 to 109.3 dB against 87.5 to 95.0 dB before, as the committed deck's
+solver error is gone.
+
+Device voltages after the wire loads
+------------------------------------
+
+With the wire loads of the schematic blocks in place, ``signoff sim
+signoff/adc.toml modulator_dc --corner fast_cold --at x=0.6 -j 1`` on main
+(c4dfb5e, 2026-12-27) read 0.461 V over vdd, against 1.387 V in the same run
+before the loads. The largest pairs are now spread over four causes, each
+0.2 to 0.46 V over vdd:
+
+=============================================  ========  ========  ==============================
+Device                                         Pair      Voltage   Cause
+=============================================  ========  ========  ==============================
+``xint2.xcmfb.XMTnn2``, ``XMTpn2``             d-g       2.441 V   first clock after the DC start
+``xclock.XMP_n2a``                             d-g       2.359 V   trapezoidal stack node ``n2s``
+``xint2.xdac.XMN_sn1``, ``XMP_sn1``            d-g       2.317 V   y and yb edges at the selects
+``xcomp.XMqnna``                               d-s       2.135 V   NAND stack kick
+``XMP_b1`` (output buffer)                     g-s       2.064 V   y edge at the buffer
+=============================================  ========  ========  ==============================
+
+The largest pair inside the extracted first integrator is 2.149 V (drain to
+source). The rows stay open in ``signoff/pending``. Three attempts are
+recorded: gear integration (it removes the ``n2s`` excursion and leaves the
+logic kicks, at 1.6 times the time), ``xmu`` of 0.4, 0.2 and 0.05 (it holds
+``n2s`` only), and the wire loads (from 1.39 to 0.46 V at fast_cold). What is
+left needs the logic edges slowed where they kick a stack or an output, the
+first clock of the DC start put in order, and the floating stack node given
+a defined charge, in blocks that are still schematics.
+
+The crossing page (``doc/crossings.rst``) was generated before the Cd2 plate
+short was resized, so its one failure, that short at slow_cold_low_passives,
+predates the 2 and 4 um gate.
+
+Cost of the whole run
+---------------------
+
+``bash .ci/run`` on a clean clone of c4dfb5e (8 cores, empty HOME,
+2026-12-27) was green and took 48 min 2 s, and ``make cpu-table`` summed
+292.5 CPU-minutes of simulation. The adc configuration ended SIGNOFF OPEN on
+its three listed rows (``device_voltage``, ``device_voltage_startup`` and
+``ota1_cm_ring``), and integrator1 on its settling rows, which wait for the
+drawn neighbours.
+
+The machine ran slower that night than in the clean-clone run of 98e0a7d
+(155.2 CPU-minutes). A ``comparator_offset`` sample of the committed deck of
+98e0a7d, whose cost nothing here changed, took 42 s alone against 25 s under
+eight-way load in that run. The changes were therefore timed side by side
+with the decks of 98e0a7d, eight runs at once (``signoff sim`` in the clean
+clones of both commits, 2026-12-28):
+
+=====================================  ==========  ==========  =====
+Run                                    98e0a7d     c4dfb5e     Ratio
+=====================================  ==========  ==========  =====
+``integrator1_offset``, slow_cold      164 s       334 s       2.04
+``integrator1_gain``, slow_hot         123 s       287 s       2.33
+``modulator_startup``, typical         165 s       209 s       1.27
+``modulator_dc``, typical, x = +0.6    669 s       824 s       1.23
+=====================================  ==========  ==========  =====
+
+Scaled by these ratios, the table of 98e0a7d comes to about 216
+CPU-minutes, so these changes add about 60 against the 20 they were given,
+and the run is over the 200 of the plan. The second integrator in the block
+decks is the largest share (about 36 of the 60), then the wire loads and the
+late-phase gate in the modulator runs (about 20). Both ``ci-time`` and
+``simulation-budget`` stand in ``signoff/pending``.

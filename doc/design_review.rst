@@ -294,7 +294,8 @@ Simulation cost review
        ``bash .ci/run``, shown in the README.
      - 155.2 CPU-minutes of simulation in ``bash .ci/run`` on a clean
        clone of 98e0a7d (2026-12-27, 8 cores), against about 360 on a
-       clean clone of 6941c12. Met.
+       clean clone of 6941c12. Met then, and missed since the block decks
+       carry the second integrator (device voltage review below).
    * - A larger step accepted on the ones count, which moves by one at most
        whatever the step.
      - serious
@@ -337,7 +338,169 @@ Simulation cost review
        run exceeds 30 minutes.
      - The clean-clone ``bash .ci/run`` time in the README.
      - ``bash .ci/run`` took 25 min 46 s on a clean clone of 98e0a7d and
-       26 min 51 s on one of 73c8e05, with 8 cores (2026-12-27). Met.
+       26 min 51 s on one of 73c8e05, with 8 cores (2026-12-27). Met then,
+       and missed since (48 min 2 s, device voltage review below).
+
+Device voltage, drive and loop timing review
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - No row judged the voltage across a device. The boosted switch's gate
+       stood 2.0 V over its terminal in the switch bench at fast_cold, the
+       sampling plate cs_n reached 2.40 V in the first clock of
+       ``modulator_dc``, and the unity-gain switch's gate rose 2.07 V over
+       its boost capacitor's bottom plate.
+     - serious
+     - Two rows judge the largest voltage between drain, gate and source of
+       every MOS, and across every MIM capacitor, less vdd, at most 0.05 V,
+       over every clock of ``modulator_dc`` and the whole start-up. The
+       bulk pairs are printed apart. The design is not yet changed for them.
+     - ``device_voltage`` and ``device_voltage_startup``, from the post
+       script of both modulator benches.
+     - ``modulator_dc`` reads 0.439 to 0.499 V over vdd over its 12 runs and
+       ``modulator_startup`` 0.223 to 0.337 V (``bash .ci/run`` on a clean
+       clone of c4dfb5e, 2026-12-27). The design notes record three attempts.
+       Missed, listed in ``signoff/pending``.
+   * - A device-voltage limit at the kit's 1.95 V, which the 1.98 V supply
+       itself exceeds (third round, finding 19).
+     - serious
+     - The rows judge the plan's own rule, vdd plus 0.05 V. The datasheet's
+       operating conditions state that 1.98 V runs every 1.8 V device 30 mV
+       past the range of the kit's models, citing the kit's page.
+     - The datasheet and the two device-voltage rows.
+     - Stated in the datasheet. The rows are missed (above).
+   * - The CMFB refresh plates start at the vdd rail and hand their charge
+       to the references, and the VREFP row covered only vdd below 0.4 V.
+     - serious
+     - Rows on the mean current back into VREFP and into VREFN over the
+       whole start-up, at most 5 uA, which moves a pin by 5 mV through the
+       bench's 1 kohm.
+     - ``vrefp_back_current`` and ``vrefn_back_current``, every corner.
+     - At most 0.18 uA into VREFP and 2.59 uA into VREFN (``bash .ci/run`` on a
+       clean clone of c4dfb5e, 2026-12-27). Met.
+   * - The crossings left out fast transistors hot at the high supply, the
+       worst leakage of the boosted and floating nodes.
+     - minor
+     - ff, 1.98 V, 110 C is a fifth crossing.
+     - ``make crossings`` (outside ``make test``), ``doc/crossings.rst``.
+     - Every row met there, sampling linearity 89.3 dB the lowest of any
+       corner (``make crossings JOBS=1`` in a scratch clone, 2026-12-27).
+       Met.
+   * - y, yb and ready reached the first integrator in its block and step
+       decks from ideal sources with 0.2 ns edges.
+     - serious
+     - A copy of the comparator's output stage, with its device sizes,
+       drives them from the latch nets, and ready keeps the late timing of
+       the settling case.
+     - ``integrator1_settling``, ``integrator1_gain``,
+       ``integrator1_offset`` and the model's step deck.
+     - Settling 93.5 to 114.7 ns, gain at least 67.67 dB, offset 0.039 mV
+       without mismatch and -0.211 to +0.363 mV over the 20 samples, SNDR 81.24
+       dB on the model (``bash .ci/run`` on a clean clone of c4dfb5e,
+       2026-12-27). Met.
+   * - The offset and gain benches left X1 unloaded, and the settling
+       bench's integrator2 load ran to the rail.
+     - serious
+     - Every block deck loads X1 with integrator2 on an alternating
+       decision.
+     - The same four decks.
+     - Covered by the previous row's figures. Met.
+   * - ``transmission_gate_resistance`` measured a 2/4 um gate that the
+       design did not contain. The CMFB gates were 1/2 um and read
+       11.45 kohm.
+     - serious
+     - The bench holds copies of the gates at their circuit sizes, which a
+       test compares with the circuits. The CMFB refresh gates and the Cd2
+       plate short are now 2/4 um, and a row judges the short.
+     - ``transmission_gate_resistance`` and ``cd2_short_resistance``,
+       every corner; ``tests/test_switch_bench_sizes.py``.
+     - Both gates 8834 ohm at most, at slow_cold (``bash .ci/run`` on a clean
+       clone of c4dfb5e, 2026-12-27). Met.
+   * - ``bootstrap_resistance`` and ``sampling_linearity`` ran at slow_cold
+       alone, while other corners were worse.
+     - serious
+     - Both run at every corner. The bench runs at reltol 1e-6 with a
+       0.2 ns step cap, because the committed deck's linearity was mostly
+       integration error.
+     - ``switch_resistance`` at every corner.
+     - The bootstrapped switch 401.7 ohm at most (slow_hot), the sampling
+       linearity at least 97.1 dB (fast_cold) (``bash .ci/run`` on a clean
+       clone of c4dfb5e, 2026-12-27). Met.
+   * - ``clock_phases`` computed gap21 and lead2 with no row, and the
+       non-overlap was not shown at the switch gates.
+     - serious
+     - Rows on gap21 and lead2 with the bounds of gap12 and lead1, and a
+       row on the smallest gap at the switch gates in ``modulator_dc``,
+       after the boost drivers.
+     - ``clock_gap_return``, ``clock_early_lead_phase2``, ``gate_gap``.
+     - gap21 at least 2.22 ns, lead2 at least 1.35 ns and the gap at the switch
+       gates at least 1.48 ns (``bash .ci/run`` on a clean clone of c4dfb5e,
+       2026-12-27). Met.
+   * - The blocks that stay schematic carried 0 to 60 fF of wire load,
+       against 140 to 253 fF extracted on the same nets of the first
+       integrator.
+     - serious
+     - Estimates scaled from the first integrator's extraction on every net
+       of integrator2, the comparator, the clock generator, the bias and
+       the nets between blocks. The inner nets of the DAC, boost drivers
+       and CMFB inside integrator2 have none, because those cells are also
+       drawn inside integrator1, whose LVS reads the same files.
+     - Every row these blocks feed.
+     - Comparator decision 6.34 ns at slow_cold, clock gaps 2.14 to 4.45 ns,
+       phase margins within 1.7 degrees of before and supply current 304.7 uA
+       at typical (``bash .ci/run`` on a clean clone of c4dfb5e, 2026-12-27).
+       Met.
+   * - The second integrator's reference switches opened on ph1e before
+       ``XMN_ci`` opened on ph1, the reverse of bottom-plate order.
+     - serious
+     - ``XMN_ci`` of the second integrator opens on ph1e, two inverters
+       ahead of the Cd2 switches.
+     - Every ``modulator_dc`` row.
+     - Ones counts within one of the run before the change. Met.
+   * - X2 collapsed when the second integrator's unity-gain switches closed
+       on ph2e, 1.2 to 2.4 ns after the strobe.
+     - serious
+     - Their resets and unity-gain switches close on ph2e AND ph2, 5.3 ns
+       after the strobe at slow_cold, and still open on the fall of ph2e.
+     - ``decision_errors`` (decisions against the sign of X2 where it is
+       more than 1 mV) and ``gate_gap``.
+     - No decision against X2 in the 12 runs, and a gap of at least 1.48 ns at
+       the switch gates (``bash .ci/run`` on a clean clone of c4dfb5e,
+       2026-12-27). Met.
+   * - The phase-margin rows ran on schematic OTAs with estimated loads,
+       while the extraction put 757 fF on outp against 150 fF.
+     - serious
+     - The loops are read from the extracted step responses: the settling
+       step's overshoot (at most 9%, 60 degrees) and its excursions beyond
+       the 0.1% band (at most 2), the common mode's swing after each phase
+       change in the offset bench (at most 23%, 45 degrees), and the
+       common mode's settling at start-up (at most 16 clocks within 5 mV).
+     - ``settling_overshoot``, ``settling_ringing``, ``ota1_cm_ring``,
+       ``common_mode_settling``.
+     - Overshoot at most 1.0e-5% with no excursion, and the common mode settled
+       within 5 to 6 clocks: met. The common mode's swing reads 31.4% at
+       slow_cold, missed and listed in ``signoff/pending`` (``bash .ci/run`` on
+       a clean clone of c4dfb5e, 2026-12-27).
+   * - What these rows add to one whole ``bash .ci/run`` was held to
+       20 CPU-minutes.
+     - serious
+     - The device and timing figures come from the existing modulator runs.
+       The second integrator in the four block decks costs most, about
+       1.7 times a run of the offset and gain decks.
+     - ``make cpu-table``, in the README.
+     - 292.5 CPU-minutes and 48 min 2 s (``bash .ci/run`` on a clean clone of
+       c4dfb5e, 2026-12-27), on a machine that ran the earlier decks about two
+       times slower than in their own run. Side by side, the offset deck takes
+       2.04 times as long as before and the gain deck 2.33 times. Missed,
+       listed in ``signoff/pending``.
 
 Cases that held
 ---------------
