@@ -1454,8 +1454,8 @@ Run                                     Corner       Committed  New
 
 A whole sign-off runs the offset deck 21 times, the gain deck 4 times, the
 settling deck 8 times and the step deck 4 times, which these pairs put at
-about 29 CPU-minutes more. The row on the common mode below adds offset runs
-at typical, slow_hot and fast_cold, about 8 CPU-minutes more. Most of the
+about 29 CPU-minutes more. The row on the common mode below is read from the
+offset deck's own run at slow_cold, so it adds no run. Most of the
 increase is the second integrator's own simulation. The 21 offset runs of
 ``--samples 20`` took 28.2 CPU-minutes on the committed deck and 54.2 on the
 new one, in runs at different times of the evening.
@@ -1505,7 +1505,9 @@ fast_cold    24.5             57.8            14.2
 
 The figures are from ``signoff sim signoff/adc.toml integrator1_offset
 --corner NAME --samples 0`` in a scratch clone of 3397c0a (2026-12-27). The
-row is missed at typical and slow_cold and stands in ``signoff/pending``. At
+row runs at slow_cold alone, where the offset deck runs, and is missed there;
+it stands in ``signoff/pending``. The ``common_mode_settling`` row reads the
+common-mode loop at every corner from ``modulator_startup``. At
 slow_cold the largest ring is in ph2, after the reference switches close: the
 common mode rises 19 to 21 mV and then swings 5.6 mV to the other side about
 65 ns later. That swing stays at 5.6 mV while the peak moves, which a single
