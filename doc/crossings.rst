@@ -11,8 +11,8 @@ is held to the same 60 dB on ``ota_open_loop`` here.
 You run them outside CI with ``make crossings``, which rewrites this page.
 
 This page was written by ``scripts/crossings_report.py`` from ``build/signoff/crossings/report.json``,
-made by ``signoff run crossings/crossings.toml --only spec`` (signoff 1.6c) on 2026-12-27.
-Its spec check reads FAIL, with 16 of 17 items passed in 1076 s, and the run's verdict was FAIL (a run limited by ``--only`` is never a sign-off).
+made by ``signoff run crossings/crossings.toml --only spec`` (signoff 1.6c) on 2026-12-28.
+Its spec check reads PASS, with 17 of 17 items passed in 416 s, and the run's verdict was PARTIAL (a run limited by ``--only`` is never a sign-off).
 
 Corners
 -------
@@ -79,9 +79,9 @@ A value marked with an asterisk misses its limit. A dash means the bench gave no
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
 | transmission_gate_resistance | at most 10000 ohm        | 3882.5                | 2773.4              | 8834.4                 | 1825.3                  | 1276.3               | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
-| cd2_short_resistance         | at most 10000 ohm        | 6473.5                | 5205.3              | 11598 *                | 3717.1                  | 2777.1               | schematic | fail   |
+| cd2_short_resistance         | at most 10000 ohm        | 4067.5                | 2773.4              | 8834.4                 | 1928                    | 1345.7               | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
-| sampling_linearity           | at least 80 dB           | 109.28                | 97.102              | 105.98                 | 99.503                  | 89.301               | schematic | pass   |
+| sampling_linearity           | at least 80 dB           | 109.28                | 97.102              | 103.5                  | 99.552                  | 89.301               | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
 | clock_gap                    | at least 1, at most 8 ns | 2.6431                | 3.3769              | 4.2993                 | 2.1399                  | 2.3968               | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
@@ -91,17 +91,17 @@ A value marked with an asterisk misses its limit. A dash means the bench gave no
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
 | clock_early_lead_phase2      | at least 0.5 ns          | 1.673                 | 2.2129              | 2.6365                 | 1.3521                  | 1.6078               | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
-| settling                     | at most 200 ns           | 111.06                | 99.353              | 89.303                 | 108.34                  | 101.96               | schematic | pass   |
+| settling                     | at most 200 ns           | 111.66                | 101.02              | 91.253                 | 108                     | 103.88               | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
 | startup                      | at most 32 clocks        | 3                     | 3                   | 4                      | 4                       | 3                    | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
-| reference_first_current      | at most 1 uA             | 0.072571              | 0.23613             | 0.059343               | 0.071055                | 0.23613              | schematic | pass   |
+| reference_first_current      | at most 1 uA             | 0.072685              | 0.24493             | 0.059444               | 0.071165                | 0.24493              | schematic | pass   |
 +------------------------------+--------------------------+-----------------------+---------------------+------------------------+-------------------------+----------------------+-----------+--------+
 
 Failures
 --------
 
-- ``cd2_short_resistance``: 11597.71 ohm (at most 10000) at slow_cold_low_passives; 5 values from 2777.1 to 11598, 1 outside
+Every row was met at every crossing.
 
 Notes from the run
 ------------------

@@ -1877,9 +1877,9 @@ left needs the logic edges slowed where they kick a stack or an output, the
 first clock of the DC start put in order, and the floating stack node given
 a defined charge, in blocks that are still schematics.
 
-The crossing page (``doc/crossings.rst``) was generated before the Cd2 plate
-short was resized, so its one failure, that short at slow_cold_low_passives,
-predates the 2 and 4 um gate.
+After the Cd2 plate short was resized, ``make crossings JOBS=6`` on a clean
+clone of 8eda0dc (2026-12-28) met all 17 items at every crossing, the short
+at 8834 ohm at most (``doc/crossings.rst``).
 
 Cost of the whole run
 ---------------------
