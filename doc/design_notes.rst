@@ -1830,9 +1830,9 @@ most. ``make crossings`` cannot run one corner alone, since ``signoff run``
 takes no corner, and the whole page was cheap enough to rerun. ``make
 crossings JOBS=1`` in the scratch clone (2026-12-27) took 17.8 CPU-minutes for
 five corners, and the spec check read 16 of 17 items passed in 1076 s. The
-only miss is ``cd2_short_resistance`` at slow_cold_low_passives (11598 ohm,
-the same transistors as slow_cold), which ``doc/crossings.rst`` lists under
-its failures. A run of the new corner alone (``signoff sim
+only miss was ``cd2_short_resistance`` at slow_cold_low_passives (11598 ohm
+at 1/2 um, the same transistors as slow_cold), which the resize to 2/4 um
+closed (below). A run of the new corner alone (``signoff sim
 crossings/crossings.toml`` with its seven benches and ``--corner
 fast_hot_high_supply``) took 3.4 CPU-minutes.
 
