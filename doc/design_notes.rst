@@ -1913,3 +1913,21 @@ and the run is over the 200 of the plan. The second integrator in the block
 decks is the largest share (about 36 of the 60), then the wire loads and the
 late-phase gate in the modulator runs (about 20). Both ``ci-time`` and
 ``simulation-budget`` stand in ``signoff/pending``.
+
+The offset deck's share was split in three plain ngspice runs of the run
+folder that ``signoff sim signoff/adc.toml integrator1_offset --corner
+slow_cold --samples 0`` writes, side by side (2026-12-28):
+
+==========================================  ========  ==========  ==========
+Deck                                        Run time  Points      Iterations
+==========================================  ========  ==========  ==========
+98e0a7d (ideal drive, X1 unloaded)          105.8 s   26999       117502
+c4dfb5e without the second integrator       116.7 s   29226       129767
+c4dfb5e as committed                        184.6 s   31617       145442
+==========================================  ========  ==========  ==========
+
+The output stage and the wire estimates cost about 10%, and the second
+integrator about 60% more, mostly in the evaluation of its devices rather
+than in more time points. Without the second integrator the common mode's
+swing still read 30.6% (31.1% with it), so the miss of ``ota1_cm_ring`` does
+not come from the new load.
