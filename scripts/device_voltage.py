@@ -3,12 +3,13 @@
 
 import argparse
 import dataclasses
-import os
 import pathlib
 import sys
 
 import numpy as np
 
+from bitstream import BitstreamError
+from ones_density import VDD_RANGE_V, number_setting, run_folder
 from spice_raw import RawError, RawFile
 
 NETLIST_FILES = ("run.sp", "cells.spice")
@@ -195,7 +196,10 @@ def pair_table(devices, columns):
 
 
 def largest(raw, pairs, absolute):
-    """Largest difference of each pair over the run, and when it occurs."""
+    """Largest difference of each pair over the run, and when it occurs, in one pass over the file.
+
+    absolute marks the pairs whose difference counts either way round.
+    """
     first = np.array([pair[0] for pair in pairs])
     second = np.array([pair[1] for pair in pairs])
     best = np.full(len(pairs), -np.inf)
@@ -207,15 +211,13 @@ def largest(raw, pairs, absolute):
         if not np.all(np.isfinite(block)):
             raise DeviceError(f"{raw.path} holds a value that is not finite")
         difference = block[:, first] - block[:, second]
-        if absolute:
-            difference = np.abs(difference)
+        difference[:, absolute] = np.abs(difference[:, absolute])
         rows = np.argmax(difference, axis=0)
         values = difference[rows, np.arange(len(pairs))]
         better = values > best
         best[better] = values[better]
         when[better] = raw.time[start + rows[better]]
     return best, when
-
 
 def ranked(pairs, values, times, count):
     """The largest entries, one per device."""
@@ -258,12 +260,18 @@ def device_figures(directory, raw):
     print(f"{len(devices)} devices, {len(judged)} terminal pairs and {len(reverse)} junctions "
           f"over {raw.point_count} points", flush=True)
 
+    # Judged pairs count either way round, junctions in their reverse or forward sense
+    pairs = judged + reverse + forward
+    absolute = np.arange(len(pairs)) < len(judged)
+    values, times = largest(raw, pairs, absolute)
+
     results = []
-    for pairs, absolute in ((judged, True), (reverse, False), (forward, False)):
-        values, times = largest(raw, pairs, absolute)
-        results.append(ranked(pairs, values, times, REPORTED_DEVICES))
-        if absolute:
-            blocks = by_block(pairs, values, times)
+    start = 0
+    for group in (judged, reverse, forward):
+        stop = start + len(group)
+        results.append(ranked(group, values[start:stop], times[start:stop], REPORTED_DEVICES))
+        start = stop
+    blocks = by_block(judged, values[:len(judged)], times[:len(judged)])
     return results + [blocks]
 
 
@@ -287,17 +295,10 @@ def remove_raw(path):
 
 
 def supply_setting(value):
-    value = value if value is not None else os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise DeviceError("vdd is not given (--vdd or SIGNOFF_VDD)")
     try:
-        vdd = float(value)
-    except ValueError:
-        raise DeviceError(f"vdd = '{value}' is not a number") from None
-    if not 1.0 <= vdd <= 2.5:
-        raise DeviceError(f"vdd = {vdd} is outside 1.0 to 2.5")
-    return vdd
-
+        return number_setting("vdd", value, "SIGNOFF_VDD", VDD_RANGE_V)
+    except BitstreamError as error:
+        raise DeviceError(str(error)) from None
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description="Largest device terminal voltages of a modulator run.")
@@ -309,7 +310,7 @@ def parse_arguments(argv):
 
 def main(argv=None):
     arguments = parse_arguments(argv)
-    directory = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    directory = run_folder(arguments.dir)
     raw_path = directory / RAW_FILE
     try:
         vdd = supply_setting(arguments.vdd)

@@ -96,14 +96,20 @@ def decision_errors(raw, vdd, bits, falls):
     return wrong, small, nearest
 
 
-def group_edges(raw, vdd, group, rising, start, stop):
-    """Edge of each gate of a group inside a window: the first rise or the last fall."""
-    time = raw.time
+def group_edges(raw, vdd, group, rising, start, stop, known=None):
+    """Edge of each gate of a group inside a window: the first rise or the last fall.
+
+    known keeps each node's crossings of the whole run, so that a caller that
+    scans many windows finds them once.
+    """
+    known = {} if known is None else known
     edges = []
     for alternatives in group:
         found = []
         for node in alternatives:
-            times = crossings(time, raw.column(node), vdd / 2, rising)
+            if (node, rising) not in known:
+                known[node, rising] = crossings(raw.time, raw.column(node), vdd / 2, rising)
+            times = known[node, rising]
             found.extend(times[(times > start) & (times < stop)])
         if not found:
             if len(alternatives) > 1:
@@ -122,13 +128,14 @@ def gate_gaps(raw, vdd, falls, rises):
     first = falls[SETTLING_DECISIONS]
     last = falls[SETTLING_DECISIONS + COUNTED_DECISIONS]
     results = {}
+    known = {}
     for name, edges, off_group, on_group in (("ph1_to_ph2", falls, PHASE1_GATES, PHASE2_GATES),
                                              ("ph2_to_ph1", rises, PHASE2_GATES, PHASE1_GATES)):
         smallest = (np.inf, None, None, None)
         for edge in edges[(edges >= first) & (edges < last)]:
             start, stop = edge - WINDOW_BEFORE_S, edge + WINDOW_AFTER_S
-            off = max(group_edges(raw, vdd, off_group, False, start, stop))
-            on = min(group_edges(raw, vdd, on_group, True, start, stop))
+            off = max(group_edges(raw, vdd, off_group, False, start, stop, known))
+            on = min(group_edges(raw, vdd, on_group, True, start, stop, known))
             gap = on[0] - off[0]
             if gap < smallest[0]:
                 smallest = (gap, edge, off[1], on[1])

@@ -2,15 +2,13 @@
 """Figures of the modulator benches from their run folder"""
 
 import argparse
-import os
-import pathlib
 import sys
 import time
 
 import device_voltage
 import loop_timing
 import ones_density
-from bitstream import BitstreamError, read_wrdata
+from bitstream import BitstreamError
 from spice_raw import RawError, RawFile
 
 
@@ -24,10 +22,8 @@ def parse_arguments(argv):
     return parser.parse_args(argv)
 
 
-def dc_timing(directory, raw, vdd):
+def dc_timing(raw, vdd, bits):
     raw.load(loop_timing.timing_nodes())
-    waveforms = read_wrdata(directory / ones_density.WAVEFORM_FILE)
-    bits = ones_density.decisions(waveforms, vdd)
     falls, rises = loop_timing.clock_edges(raw, vdd)
 
     wrong, small, nearest = loop_timing.decision_errors(raw, vdd, bits, falls)
@@ -49,24 +45,20 @@ def dc_timing(directory, raw, vdd):
 def main(argv=None):
     arguments = parse_arguments(argv)
     started = time.process_time()
-    directory = pathlib.Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    directory = ones_density.run_folder(arguments.dir)
     raw_path = directory / device_voltage.RAW_FILE
     figures = []
     try:
-        if arguments.bench == "dc":
-            density_arguments = ["--dir", str(directory)]
-            for option in ("vdd", "x"):
-                if getattr(arguments, option) is not None:
-                    density_arguments += [f"--{option}", getattr(arguments, option)]
-            if ones_density.main(density_arguments) != 0:
-                return 1
-
         vdd = device_voltage.supply_setting(arguments.vdd)
+        if arguments.bench == "dc":
+            x = ones_density.number_setting("x", arguments.x, "SIGNOFF_X", ones_density.X_RANGE)
+            bits = ones_density.count(directory, vdd, x)
+
         print(f"reading {raw_path}", flush=True)
         raw = RawFile(raw_path)
         results = device_voltage.device_figures(directory, raw)
         if arguments.bench == "dc":
-            figures = dc_timing(directory, raw, vdd)
+            figures = dc_timing(raw, vdd, bits)
     except (device_voltage.DeviceError, RawError, BitstreamError, loop_timing.TimingError) as error:
         print(f"modulator_figures: error: {error}", file=sys.stderr)
         return 1

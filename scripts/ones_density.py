@@ -56,18 +56,11 @@ def decisions(waveforms, vdd):
     return sample_bits(waveforms.bit_time, waveforms.bit, following - SAMPLE_LEAD_S, vdd)
 
 
-def main(argv=None):
-    arguments = parse_arguments(argv)
-    try:
-        vdd = number_setting("vdd", arguments.vdd, "SIGNOFF_VDD", VDD_RANGE_V)
-        x = number_setting("x", arguments.x, "SIGNOFF_X", X_RANGE)
-        path = run_folder(arguments.dir) / WAVEFORM_FILE
-        print(f"reading {path} at vdd {vdd} V, input {x} of full scale", flush=True)
-        waveforms = read_wrdata(path)
-        bits = decisions(waveforms, vdd)
-    except BitstreamError as error:
-        print(f"ones_density: error: {error}", file=sys.stderr)
-        return 1
+def count(directory, vdd, x):
+    """Print the ones and density error of a run folder, and return its decisions."""
+    path = run_folder(directory) / WAVEFORM_FILE
+    print(f"reading {path} at vdd {vdd} V, input {x} of full scale", flush=True)
+    bits = decisions(read_wrdata(path), vdd)
 
     ones = int(np.count_nonzero(bits))
     density = ones / COUNTED_DECISIONS
@@ -75,8 +68,19 @@ def main(argv=None):
     print(f"ones = {ones}")
     print(f"density = {density:.6f}")
     print(f"density_error = {density - (1 + x) / 2:+.6f}")
-    return 0
+    return bits
 
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        vdd = number_setting("vdd", arguments.vdd, "SIGNOFF_VDD", VDD_RANGE_V)
+        x = number_setting("x", arguments.x, "SIGNOFF_X", X_RANGE)
+        count(arguments.dir, vdd, x)
+    except BitstreamError as error:
+        print(f"ones_density: error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())
