@@ -39,8 +39,13 @@ strobes on the fall of ``ph1``, and the decision appears on ``bit_out``.
 
 The loop coefficients are a1 = b1 = 1/3, a2 = 1/3 and b2 = 1/9 (Ci1 = 3·Cs1,
 Ci2 = 3·Cs2, Cd2 = Cs2/3). This gives a noise transfer function of
-(1 − z⁻¹)² and keeps both integrator states within 0.5 V differential for DC
-inputs up to 0.9 of full scale and for a −3 dBFS tone.
+(1 − z⁻¹)². Started from zero, the ideal loop keeps both integrator states
+within 0.5 V differential for DC inputs up to 0.9 of full scale (largest
+states 0.42 V on X1 and 0.43 V on X2), and for the −3 dBFS tone X1 reaches
+0.5008 V (``scripts/loop_coefficients.py``). Near that end of the range the
+excursions depend on the starting state, and on the transistors at 0.9 of
+full scale, slow, 1.62 V, 0 C, the second integrator leaves its OTA's swing
+after a DC start while the ones density stays correct.
 
 The ones density of ``bit_out`` is (1 + x)/2, where x is the differential
 input as a fraction of full scale (±0.6 V). The decimator turns it into the
@@ -516,4 +521,5 @@ integrator on its own (``signoff/integrator1.toml``) is still open, because
 its bench also simulates the bias, the clock generator and the second
 integrator, which are not drawn. The noise of the first OTA in the error
 budget is an estimate from ``.noise``, since ngspice has no periodic noise
-analysis.
+analysis. At 0.9 of full scale the second integrator can leave its OTA's
+swing after a DC start (see Operation).
